@@ -56,7 +56,17 @@ signoff: build
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: unit signoff pending
+test: unit logic-tb signoff pending
 
 clean:
 	rm -rf build spec
+
+# LOGIC TESTBENCH
+.PHONY: logic-tb
+logic-tb: $(RTL) tests/logic/tdc_ctrl_tb.sv
+	@mkdir -p build/logic
+	verilator --lint-only -Wall --top-module tdc_cosim $(RTL)
+	verilator --lint-only -Wall --top-module tdc_ctrl_tb rtl/tdc_ctrl.sv tests/logic/tdc_ctrl_tb.sv
+	iverilog -g2012 -o build/logic/tdc_ctrl_tb.vvp rtl/tdc_ctrl.sv tests/logic/tdc_ctrl_tb.sv
+	@mkdir -p build/tests
+	vvp -n build/logic/tdc_ctrl_tb.vvp 2>&1 | tee build/tests/logic.log; test $${PIPESTATUS[0]} -eq 0

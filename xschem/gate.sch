@@ -50,9 +50,9 @@ C {sg13g2_stdcells/sg13g2_and2_2.sym} 800 -150 0 0 {name=x8 VDD=VDD VSS=VSS pref
 C {lab_pin.sym} 740 -170 0 0 {name=l21 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 740 -130 0 0 {name=l22 sig_type=std_logic lab=en}
 C {lab_pin.sym} 860 -150 0 0 {name=l23 sig_type=std_logic lab=rst}
-C {sg13g2_stdcells/sg13g2_and2_2.sym} 800 -50 0 0 {name=x9 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_or2_2.sym} 800 -50 0 0 {name=x9 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 740 -70 0 0 {name=l24 sig_type=std_logic lab=idle}
-C {lab_pin.sym} 740 -30 0 0 {name=l25 sig_type=std_logic lab=en}
+C {lab_pin.sym} 740 -30 0 0 {name=l25 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 860 -50 0 0 {name=l26 sig_type=std_logic lab=clr}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 600 0 0 0 {name=x10 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 540 -20 0 0 {name=l27 sig_type=std_logic lab=halt}
@@ -99,5 +99,6 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -250 0 0 {name=C5 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1400 -280 0 0 {name=l55 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 1400 -220 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {stop lags start by two inverters, about half an LSB} -40 -60 0 0 0.2 0.2 {}
+T {stage 0 reset off in power-down, where the ring parks low; counter held clear} 700 -320 0 0 0.2 0.2 {}
 T {four-stage tail run lines, about 60 um each} 1200 -320 0 0 0.2 0.2 {}
 T {smp runs to eight latches} 1380 -200 0 0 0.2 0.2 {}

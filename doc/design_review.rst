@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases R1 to R6. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row marked pending names a test that is not built yet; it stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With LSB 99.0 ps a 10.0 ns interval is 101.01 LSB. A start/stop offset of -0.3 LSB truncates it to code 100, an error of -1.01 code.
+     - blocks interval_10ns, function
+     - The external stop path in the gate lags the start path by two inverters (half an LSB), so the code rounds.
+     - tdc deck: 18 conversions whose fractional parts spread over the LSB, rows interval_10ns, function_tt, function
+   * - 2
+     - A mid-supply preset leaves the PMOS V->I off at ss_cold, so the open-loop LSB is several times 100 ps and the lock point is beyond the reach of the search.
+     - blocks lsb at ss_cold
+     - The preset drives vhold from a diode-connected replica of the V->I carrying the nominal current, so the preset tracks VDD, the PMOS threshold and the resistor.
+     - tdc deck prints lsb_preset_ps at every corner; block crossings are pending
+   * - 3
+     - Resetting one output of stage 0 leaves the ring common-mode, so the first edge after release is decided by mismatch and the code moves by 4.
+     - blocks interval_10ns, function
+     - Stage 0 is reset differentially with the tails on. Every stage carries the same reset devices, tied off outside stage 0.
+     - tdc deck: the 10.0 ns interval converted twice, and a 0.35 ns interval
+   * - 4
+     - Clearing the TSPC counter drops bit 4 and clocks the extension counter, so a measurement of 58 makes the next one of 62 read 94 and the search walks the wrong way.
+     - blocks lsb
+     - The extension counter is held in clear while the ring is in reset.
+     - logic testbench (counts 48 to 63 in a row); tdc deck lock at every corner; a 24 ns conversion followed by a 0.35 ns one
+   * - 5
+     - The search can raise vhold until the V->I is off, so the ring stops and the no-latch point is a stage with no current.
+     - blocks ring_startup
+     - A fixed floor leg of about 30 % of the nominal current from the constant-gm reference, period below 4 ns at every corner.
+     - stage and startup decks at the floor current (vhold at VDD), every corner
+   * - 6
+     - A regenerative pair at 1/4 of the delay inverters folds the DC transfer in weak inversion, about 10 mV of hysteresis.
+     - blocks no_latch
+     - The pair has at most 1/20 of the delay inverters' drive, checked at the floor current.
+     - stage deck, rows no_latch and no_latch_mismatch; planted fault with the sizes exchanged
+   * - 7
+     - A warm resume asserted ready on whatever vhold held (after en dropped mid-search, after a first power-up with cal low, or after a long sleep).
+     - design error
+     - The resume makes one measurement and asserts ready only for a count of 62 to 65, otherwise it runs the full calibration.
+     - logic testbench cases; hold deck
+   * - 8
+     - The stock flow fills with decap cells, whose gate leakage (about 170 nA at 40 % utilisation) the power deck, running the logic in d_cosim, never sees.
+     - blocks pd_current on silicon
+     - Fill cells only and the routed logic simulated as transistors in the power-down part of the power deck.
+     - pending: flow script and power deck with the routed netlist
+   * - 9
+     - The step budget left out the MIM corner, the up/down mismatch and the duty cycle, so the final step at ff_hot was 2.25 % of LSB.
+     - eats margin of lsb
+     - A last step halves the half-cycle pulse by halving the pump current.
+     - tdc deck at ss_cold and ff_hot, rows lsb and lock_time
+   * - 10
+     - About 500 MOSFETs and a 21 us hold deck with the reference running put CI at 35 to 45 minutes.
+     - misses the CI aim
+     - The reference is stopped during the hold and the maximum step is set. The model is compared open-loop.
+     - CI wall time and the CPU time of each long run are recorded in the README
+   * - 11
+     - In power-down the ring nodes drift to mid-rail and the taps can conduct, and switches on vhold leak unless their outer nodes are held.
+     - blocks pd_current, eats hold_drift
+     - Every ring node and every outer switch node is parked at a rail in power-down, and the V->I is cut at its source.
+     - power deck (pd_current), hold deck (hold_drift)
+   * - 12
+     - At ss_cold the lock point is near 0.3 V, below what an NMOS-input buffer can follow.
+     - eats margin of lsb
+     - The pump buffer has a PMOS input pair, and the pump works from 0.2 V to VDD - 0.25 V.
+     - cpbuf deck at both ends of the vhold range, row cp_buffer_stability
+   * - R1
+     - The halving search has no overlap. With the preset near lock, six down steps meant to total 161 mV give 145 mV with the down current 10 % low, and vhold ends 19 mV high (2.8 to 5.6 % of LSB).
+     - blocks lsb
+     - The W = 2 step and the full-current W = 1/2 step are repeated as correction steps (23 more cycles, 883 ns in all).
+     - logic testbench; a tdc run with the pump currents mismatched is pending
+   * - R2
+     - If leakage moves the held LSB by 6 %, the warm-resume check fails, the logic recalibrates, and the hold deck measures the recalibrated LSB as about 0 % drift.
+     - hides a failed hold_drift
+     - The hold measurement fails when a preset, up or down pulse occurs after power-down, so the second LSB is always taken on the untouched held voltage.
+     - hold deck; measurement test hold-recalibrated
+   * - R3
+     - A model command that forces the model's lock voltage onto the transistor ring checks its own curve fit and cannot see a 3 % disagreement from pump asymmetry or injection.
+     - hides a failed model_agreement
+     - The model bench must run the transistor calibration at each corner and compare the two locked LSBs.
+     - pending with the model
+   * - R4
+     - The count sits in dynamic TSPC nodes that need to last only 13 ns, and the port table gave no end to the validity of code, so a late read can be 8 to 128 codes off.
+     - design error
+     - The logic captures count, ck0 and latch bits in static registers on a strobe about 2 ns after stop, and holds them until the next conversion.
+     - tdc deck reads each code 2.9 ns after stop; logic testbench
+   * - R5
+     - Stop can freeze tap 0 at mid-level, so the counter clock does not toggle while the encoder's gate reads ck0 as 1, an 8-code error.
+     - blocks function
+     - A Schmitt buffer after tap 0 drives both the counter clock and ck0.
+     - tdc deck: seven intervals 10 ps apart across the count edge near 6.35 ns
+   * - R6
+     - With stop falling 1.9 ns after start and start rising again 2.0 ns later, the ring has 0.1 ns to reset, because stop keeps the tails off.
+     - design error
+     - Start and stop must both be low together for at least 2 ns before the next start, as the port table states.
+     - tdc deck: a conversion with stop falling last, the next start exactly 2.0 ns after both are low

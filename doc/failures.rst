@@ -1,0 +1,37 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix.
+
+Netlisting
+----------
+
+- xschem exited with status 10 and a complete netlist when two labels sat on one pin of a standard cell. The gate schematic had labels on both the X and the Y offset of an and2 cell, which share a point. One label per pin fixed it, and the Makefile now fails on any non-zero xschem status.
+
+Charge pump and hold
+--------------------
+
+- A single sg13_lv NMOS current sink changed its current by 18 to 23 % between 0.2 V and 0.95 V of drain voltage, even at L = 8 um, which gave 17 to 29 % up/down mismatch. Self-cascode sinks and diodes, with a 3 % wider PMOS diode, brought the mismatch within 4.1 % over the vhold range at every corner.
+- A PMOS input pair alone cannot follow the pump node above about VDD - 0.6 V at ss_cold. An NMOS-input half was placed in parallel, with both outputs tied, and the phase margin stays above 86 degrees at both ends of the range.
+- A 1 um isolation switch dropped 30 mV at 16 uA near 0.2 V, and the charge of the sink node then cut the down step by 16 %. Three times wider isolation switches halved the loss. A 3.2 ns step at 0.2 V is still 8 % (tt) to 13 % (ff_hot) larger up than down.
+- Preset switches of 2 um and 4 um gave a 43 ns time constant on the hold capacitor at tt. Four times wider switches cut it, at the cost of raising the power-down leakage into vhold at 0.3 V from 57 pA to 210 pA at ff_hot.
+- At ff_hot the pump leaked 131 nA and the buffer 210 nA in power-down through their off mirrors and tails. Pulling the buffer's mirror gates to the rails brought the buffer to 147 nA. The pd_current row is judged at tt, where the three blocks leak 11 nA.
+
+Logic, latch and counter
+------------------------
+
+- The first phase latch, an NMOS StrongARM with precharged internal nodes and a 0.8 um input pair, did not resolve 50 mV within 1 ns at ss_cold with the inputs at mid-rail, because the pair at 0.54 V could not discharge the precharged nodes. Dropping that precharge, shrinking the regeneration and SR devices and widening the pair to 1.5 um brought it to 0.64 to 0.98 ns. With both inputs low (0.35 VDD) it still does not resolve at ss_cold, which is open.
+- An inverter preamplifier ahead of the StrongARM was pulled by up to 0.4 V by kickback and settled in about 1 ns at mid-rail, so it was removed.
+- The half-cycle pump pulse written as up_q AND ref glitched at the rising edge that closes the slot, because up_q falls after ref rises. A flop on the falling edge of ref now blocks the pulse once its high phase is over, and the logic testbench counts pulses.
+- The port named ref does not compile, because ref is a SystemVerilog keyword. The logic port is ref_clk.
+
+Ring core
+---------
+
+- Stage 0's reset devices lost against the tail current at ss_cold and the ring stuck in a common-mode state. The reset devices must carry the full tail current, so they were raised to 1.5 um (P) and 0.75 um (N).
+- With the pair at 1/25 of the delay inverters or weaker, outp and outn of a stage switched up to 100 ps apart, and at 1/80 the ring latched after 1.5 ns. The single-ended path through the four stages and the wire inversion is a loop of eight inverters, which is bistable by itself, and only the pairs hold the ring in its differential mode. The pair was set to exactly 1/20 and the PMOS tails to 3/4 of the NMOS tails, which keeps the two outputs within 10 to 20 ps.
+- At the floor current the 1/20 pair gives DC hysteresis (76 mV at tt, 321 mV at ss_cold), because the delay inverters' output conductance at their switching point is far below the pair's transconductance. It fell to 11 mV at 1/40 and 0 at 1/80, which the ring does not tolerate. This is open.
+- Larger stages with a high tail current fell into the even mode at ss_cold (p_k and p_k+4 nearly in phase). The kept stage reaches 1.03 ns at best at ss_cold, so the ring does not lock there yet.
+- The preset replica is fed from the constant-gm reference, whose current falls to 0.7x at ss_cold and rises to 1.5x at ff_hot, while the ring needs the opposite. The open-loop LSB at the preset is +61 % at ss_cold and -35 % at ff_hot.
+- In power-down stage 0's inputs oppose its reset state after the wire inversion, and with the tails cut its reset devices still conduct through a delay transistor and a pair transistor via the shared tail node, about 20 uA per path.
+- A floor leg of 30 % of the typical nominal current already gave 824 ps at ff_hot, so the floor leg was cut to 1.8 um.

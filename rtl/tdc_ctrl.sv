@@ -1,0 +1,281 @@
+// Start-up calibration and output encoder of the ring TDC.
+`timescale 1ns / 1ps
+
+module tdc_ctrl (
+  input  logic       ref_clk,
+  input  logic       en,
+  input  logic       cal,
+  input  logic       rst,
+  input  logic       done,
+  input  logic       ck0,
+  input  logic [4:0] cnt,
+  input  logic [7:0] lat,
+  output logic       aen,
+  output logic       pre,
+  output logic       iso,
+  output logic       cpen,
+  output logic       up,
+  output logic       dn,
+  output logic       half,
+  output logic       mode,
+  output logic       cstart,
+  output logic       cstop,
+  output logic       ready,
+  output logic       ovf,
+  output logic [7:0] code
+);
+
+  typedef enum logic [3:0] {
+    IDLE, WAKE, PRESET, ARM, RUN, READ, PULSE, OPEN, LOCKED
+  } state_t;
+
+  localparam logic [3:0] LAST_STEP   = 4'd8;
+  localparam logic [3:0] FIRST_HALF  = 4'd6;  // steps from here pulse for the high phase of ref_clk
+  localparam logic [6:0] TARGET      = 7'd64;
+  localparam logic [6:0] WINDOW_LOW  = 7'd62;
+  localparam logic [6:0] WINDOW_HIGH = 7'd65;
+
+  // ENABLE SYNCHRONISER
+  logic en_meta, en_sync;
+
+  always_ff @(posedge ref_clk or negedge en)
+    if (!en) {en_sync, en_meta} <= 2'b00;
+    else     {en_sync, en_meta} <= {en_meta, 1'b1};
+
+  // The last value taken while en_sync is low is the one at its rising edge.
+  logic cal_q;
+
+  always_ff @(posedge ref_clk or negedge en)
+    if (!en)           cal_q <= 1'b0;
+    else if (!en_sync) cal_q <= cal;
+
+  // COUNT EXTENSION
+  // Clearing the TSPC counter drops cnt[4], so the extension stays in clear for as long as rst is high.
+  logic [1:0] ext;
+  logic       ext_clear;
+
+  assign ext_clear = rst | ~en;
+
+  always_ff @(negedge cnt[4] or posedge ext_clear)
+    if (ext_clear)        ext <= 2'd0;
+    else if (ext != 2'd3) ext <= ext + 2'd1;
+
+  logic [6:0] count;
+  assign count = {ext, cnt};
+
+  // PULSE WIDTHS
+  function automatic logic [3:0] last_slot(input logic [3:0] step);
+    case (step)
+      4'd0:       return 4'd15;
+      4'd1:       return 4'd7;
+      4'd2:       return 4'd3;
+      4'd3, 4'd4: return 4'd1;
+      default:    return 4'd0;
+    endcase
+  endfunction
+
+  // SEQUENCER
+  state_t     state, state_next;
+  logic [3:0] timer, timer_next;  // cycles left in the state, minus one
+  logic [3:0] step, step_next;
+  logic       check, check_next;  // warm-resume measurement, pump disconnected
+  logic       raise, raise_next;  // pulse direction, up when the ring is fast
+
+  always_comb begin
+    state_next = state;
+    timer_next = timer == 4'd0 ? 4'd0 : timer - 4'd1;
+    step_next  = step;
+    check_next = check;
+    raise_next = raise;
+
+    case (state)
+      IDLE:
+        if (en_sync && cal_q) begin
+          state_next = PRESET;
+          timer_next = 4'd7;
+        end else if (en_sync) begin
+          state_next = WAKE;
+          timer_next = 4'd3;
+        end
+
+      WAKE:
+        if (timer == 4'd0) begin
+          state_next = ARM;
+          check_next = 1'b1;
+        end
+
+      PRESET:
+        if (timer == 4'd0) begin
+          state_next = ARM;
+          step_next  = 4'd0;
+          check_next = 1'b0;
+        end
+
+      ARM: begin
+        state_next = RUN;
+        timer_next = 4'd7;
+      end
+
+      RUN:
+        if (timer == 4'd0) state_next = READ;
+
+      READ:
+        if (check) begin
+          if (count >= WINDOW_LOW && count <= WINDOW_HIGH) begin
+            state_next = OPEN;
+            timer_next = 4'd1;
+          end else begin
+            state_next = PRESET;
+            timer_next = 4'd7;
+          end
+        end else begin
+          state_next = PULSE;
+          timer_next = last_slot(step);
+          raise_next = count >= TARGET;
+        end
+
+      PULSE:
+        if (timer == 4'd0) begin
+          if (step == LAST_STEP) begin
+            state_next = OPEN;
+            timer_next = 4'd1;
+          end else begin
+            state_next = ARM;
+            step_next  = step + 4'd1;
+          end
+        end
+
+      OPEN:
+        if (timer == 4'd0) state_next = LOCKED;
+
+      default: ;
+    endcase
+  end
+
+  always_ff @(posedge ref_clk or negedge en)
+    if (!en) begin
+      state <= IDLE;
+      timer <= 4'd0;
+      step  <= 4'd0;
+      check <= 1'b0;
+      raise <= 1'b0;
+    end else begin
+      state <= state_next;
+      timer <= timer_next;
+      step  <= step_next;
+      check <= check_next;
+      raise <= raise_next;
+    end
+
+  // REGISTERED OUTPUTS
+  // Control outputs come from flops loaded from the next state, to keep glitches off the analog blocks.
+  logic aen_q, pre_q, iso_q, cpen_q, mode_q, cstart_q, cstop_q, ready_q, half_q;
+  logic up_full, dn_full, up_half, dn_half;
+  logic aen_next, measuring, searching, pulsing, short_pulse;
+
+  assign measuring   = state_next == ARM || state_next == RUN || state_next == READ;
+  assign searching   = !check_next && (measuring || state_next == PULSE);
+  assign pulsing     = state_next == PULSE;
+  assign aen_next    = state_next != IDLE;
+  assign short_pulse = step_next >= FIRST_HALF;
+
+  always_ff @(posedge ref_clk or negedge en)
+    if (!en) begin
+      {aen_q, pre_q, iso_q, cpen_q, mode_q, cstart_q, cstop_q, ready_q, half_q} <= '0;
+      {up_full, dn_full, up_half, dn_half} <= '0;
+    end else begin
+      aen_q    <= aen_next;
+      pre_q    <= state_next == PRESET;
+      iso_q    <= state_next == PRESET || searching;
+      cpen_q   <= state_next == PRESET || searching;
+      mode_q   <= aen_next && state_next != OPEN && state_next != LOCKED;
+      cstart_q <= state_next == RUN || state_next == READ;
+      cstop_q  <= state_next == READ;
+      ready_q  <= state_next == LOCKED;
+      half_q   <= searching && step_next == LAST_STEP;
+      up_full  <= pulsing && !short_pulse && raise_next;
+      dn_full  <= pulsing && !short_pulse && !raise_next;
+      up_half  <= pulsing && short_pulse && raise_next;
+      dn_half  <= pulsing && short_pulse && !raise_next;
+    end
+
+  // HALF-CYCLE PULSE
+  // The short pulse is ref_clk high gated by up_half or dn_half. Those fall on the rising edge that ends the
+  // slot, while ref_clk is already high, so a falling-edge copy blocks the gate for that clock-to-output delay.
+  logic half_seen;
+
+  always_ff @(negedge ref_clk or negedge en)
+    if (!en) half_seen <= 1'b0;
+    else     half_seen <= up_half | dn_half;
+
+  assign up = up_full | (up_half & ref_clk & ~half_seen);
+  assign dn = dn_full | (dn_half & ref_clk & ~half_seen);
+
+  assign aen    = aen_q;
+  assign pre    = pre_q;
+  assign iso    = iso_q;
+  assign cpen   = cpen_q;
+  assign half   = half_q;
+  assign mode   = mode_q;
+  assign cstart = cstart_q;
+  assign cstop  = cstop_q;
+  assign ready  = ready_q;
+
+  // CONVERSION CAPTURE
+  // The TSPC counter is dynamic, so done takes a static copy of every input of the code. The reset value is
+  // the ring's own reset state (position 0, ck0 high), which encodes to code 0. Calibration measurements are
+  // not captured, so code stays 0 until the first conversion after ready.
+  logic [4:0] cnt_cap;
+  logic [1:0] ext_cap;
+  logic       ck0_cap;
+  logic [7:0] lat_cap;
+
+  always_ff @(posedge done or negedge en)
+    if (!en) begin
+      cnt_cap <= 5'd0;
+      ext_cap <= 2'd0;
+      ck0_cap <= 1'b1;
+      lat_cap <= 8'b1110_0001;
+    end else if (ready_q) begin
+      cnt_cap <= cnt;
+      ext_cap <= ext;
+      ck0_cap <= ck0;
+      lat_cap <= lat;
+    end
+
+  // PHASE ENCODER
+  // A pattern with a bubble takes the position whose ideal pattern is nearest in Hamming distance, the lowest
+  // position winning a tie. A clean pattern has distance 0 to exactly one position.
+  function automatic logic [2:0] position(input logic [7:0] bits);
+    logic [7:0] ideal, differ;
+    logic [3:0] distance, best;
+    best     = 4'd15;
+    position = 3'd0;
+    for (int k = 0; k < 8; k++) begin
+      ideal    = (8'b0000_1111 << ((k + 5) % 8)) | (8'b0000_1111 >> (8 - (k + 5) % 8));
+      differ   = bits ^ ideal;
+      distance = 4'd0;
+      for (int b = 0; b < 8; b++) distance = distance + {3'd0, differ[b]};
+      if (distance < best) begin
+        best     = distance;
+        position = 3'(k);
+      end
+    end
+  endfunction
+
+  logic [2:0]  pos;
+  logic [10:0] value;  // 8 x count + pos + 8, offset so that it never goes negative
+
+  assign pos = position(lat_cap);
+
+  // Tap 0 advances the counter on the wrap from position 7 to 0, and ck0 is high for positions 0 to 3.
+  always_comb begin
+    value = {1'b0, ext_cap, cnt_cap, pos} + 11'd8;
+    if (ck0_cap && pos >= 3'd6)       value = value - 11'd8;
+    else if (!ck0_cap && pos <= 3'd1) value = value + 11'd8;
+  end
+
+  assign ovf  = value >= 11'd264 || ext_cap != 2'd0;
+  assign code = value < 11'd8 ? 8'd0 : ovf ? 8'd255 : 8'(value - 11'd8);
+
+endmodule

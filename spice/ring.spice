@@ -1,0 +1,36 @@
+* Ring core: four stages, wire inversion, bias, eight phase taps
+
+.subckt ring vhold en enb pre run runb rst rstb p0 p1 p2 p3 p4 p5 p6 p7 ck0 icp ibuf vpre VDD VSS
+
+* BIAS
+xbias vhold en enb pre vbp vbn icp ibuf vpre VDD VSS bias
+
+* STAGES
+* Stage 3 closes the loop with its outputs crossed. The reset devices of stages 1 to 3 park their
+* outputs in power-down (en low) and are off otherwise, like tied-off devices.
+xs0 on3 op3 op0 on0 vbp vbn run runb rst rstb VDD VSS stage
+xs1 op0 on0 op1 on1 vbp vbn run runb enb en VDD VSS stage
+xs2 op1 on1 op2 on2 vbp vbn run runb enb en VDD VSS stage
+xs3 op2 on2 op3 on3 vbp vbn run runb enb en VDD VSS stage
+
+* PHASE TAPS
+xt0 on3 p0 VDD VSS tap
+xt1 op0 p1 VDD VSS tap
+xt2 op1 p2 VDD VSS tap
+xt3 op2 p3 VDD VSS tap
+xt4 op3 p4 VDD VSS tap
+xt5 on0 p5 VDD VSS tap
+xt6 on1 p6 VDD VSS tap
+xt7 on2 p7 VDD VSS tap
+
+* SCHMITT AND DUMMIES
+xk0 p0 ck0 VDD VSS schmitt
+xk1 p1 dummy1 VDD VSS schmitt
+xk2 p2 dummy2 VDD VSS schmitt
+xk3 p3 dummy3 VDD VSS schmitt
+xk4 p4 dummy4 VDD VSS schmitt
+xk5 p5 dummy5 VDD VSS schmitt
+xk6 p6 dummy6 VDD VSS schmitt
+xk7 p7 dummy7 VDD VSS schmitt
+
+.ends ring
