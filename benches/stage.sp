@@ -29,6 +29,8 @@ rrst rst 0 1k
 rrstb vdd rstb 1k
 xdut inp inn outp outn vbp vbn run runb rst rstb vdd 0 stage
 xnext outp outn op2 on2 vbp vbn run runb rst rstb vdd 0 stage
+xparkp outp 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xparkn outn 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xtapp outp tp vdd 0 tap
 xtapn outn tn vdd 0 tap
 xtapp2 op2 tp2 vdd 0 tap
@@ -50,7 +52,9 @@ dc vdiff 0.5 -0.5 -0.25m
 let low = (v(outp) - v(outn)) lt 0
 let down = vecmax(v(diff) * low - 1 + low)
 let hyst_mv = 1000 * abs(dc1.up - down)
+let offset_mv = 500 * (dc1.up + down)
 print hyst_mv
+print offset_mv
 .endc
 
 .end

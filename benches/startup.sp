@@ -44,10 +44,10 @@ xl7 p7 0 cparasitic C=8f
 
 * PERIOD COUNT
 .meas tran first when v(p0)='0.8*vdd' rise=1 td=release
-.meas tran rise10 when v(p0)='0.8*vdd' rise=10 td=release
-.meas tran rise20 when v(p0)='0.8*vdd' rise=20 td=release
+.meas tran rise2 when v(p0)='0.8*vdd' rise=2 td=release
+.meas tran rise12 when v(p0)='0.8*vdd' rise=12 td=release
 .meas tran lastlow when v(p0)='0.2*vdd' fall=last
-.meas tran period_ns param='(rise20-rise10)/10*1e9'
+.meas tran period_ns param='(rise12-rise2)/10*1e9'
 .meas tran periods param='floor((release+50n-first)/(period_ns*1e-9))'
 
 .control

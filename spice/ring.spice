@@ -6,12 +6,24 @@
 xbias vhold en enb pre vbp vbn icp ibuf vpre VDD VSS bias
 
 * STAGES
-* Stage 3 closes the loop with its outputs crossed. The reset devices of stages 1 to 3 park their
-* outputs in power-down (en low) and are off otherwise, like tied-off devices.
+* Stage 3 closes the loop with its outputs crossed. Only stage 0 is reset, the reset devices of
+* stages 1 to 3 are tied off so that every phase carries the same load.
 xs0 on3 op3 op0 on0 vbp vbn run runb rst rstb VDD VSS stage
-xs1 op0 on0 op1 on1 vbp vbn run runb enb en VDD VSS stage
-xs2 op1 on1 op2 on2 vbp vbn run runb enb en VDD VSS stage
-xs3 op2 on2 op3 on3 vbp vbn run runb enb en VDD VSS stage
+xs1 op0 on0 op1 on1 vbp vbn run runb VSS VDD VDD VSS stage
+xs2 op1 on1 op2 on2 vbp vbn run runb VSS VDD VDD VSS stage
+xs3 op2 on2 op3 on3 vbp vbn run runb VSS VDD VDD VSS stage
+
+* POWER-DOWN PARKING
+* Every ring node is pulled to VSS while enb is high. With all inputs low and the PMOS tails off
+* no stage, tap or Schmitt has a static path.
+xpk0p op0 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpk0n on0 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpk1p op1 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpk1n on1 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpk2p op2 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpk2n on2 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpk3p op3 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpk3n on3 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * PHASE TAPS
 xt0 on3 p0 VDD VSS tap

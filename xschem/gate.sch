@@ -58,47 +58,52 @@ C {sg13g2_stdcells/sg13g2_nor2_2.sym} 600 0 0 0 {name=x10 VDD=VDD VSS=VSS prefix
 C {lab_pin.sym} 540 -20 0 0 {name=l27 sig_type=std_logic lab=halt}
 C {lab_pin.sym} 540 20 0 0 {name=l28 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 660 0 0 0 {name=l29 sig_type=std_logic lab=run}
-C {sg13g2_stdcells/sg13g2_or2_2.sym} 600 100 0 0 {name=x11 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 540 80 0 0 {name=l30 sig_type=std_logic lab=halt}
-C {lab_pin.sym} 540 120 0 0 {name=l31 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 660 100 0 0 {name=l32 sig_type=std_logic lab=runb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 450 100 0 0 {name=x19 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 410 100 0 0 {name=l30 sig_type=std_logic lab=halt}
+C {lab_pin.sym} 490 100 0 0 {name=l31 sig_type=std_logic lab=halt_n}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 600 100 0 0 {name=x11 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 540 80 0 0 {name=l32 sig_type=std_logic lab=halt_n}
+C {lab_pin.sym} 540 120 0 0 {name=l33 sig_type=std_logic lab=en}
+C {lab_pin.sym} 660 100 0 0 {name=l34 sig_type=std_logic lab=runb}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 600 250 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 560 250 0 0 {name=l33 sig_type=std_logic lab=halt}
-C {lab_pin.sym} 640 250 0 0 {name=l34 sig_type=std_logic lab=halt_d}
+C {lab_pin.sym} 560 250 0 0 {name=l35 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 640 250 0 0 {name=l36 sig_type=std_logic lab=halt_d}
 C {sg13g2_stdcells/sg13g2_buf_8.sym} 800 250 0 0 {name=x13 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 760 250 0 0 {name=l35 sig_type=std_logic lab=halt_d}
-C {lab_pin.sym} 840 250 0 0 {name=l36 sig_type=std_logic lab=smp}
+C {lab_pin.sym} 760 250 0 0 {name=l37 sig_type=std_logic lab=halt_d}
+C {lab_pin.sym} 840 250 0 0 {name=l38 sig_type=std_logic lab=smp}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 600 400 0 0 {name=x14 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 560 400 0 0 {name=l37 sig_type=std_logic lab=halt}
-C {lab_pin.sym} 640 400 0 0 {name=l38 sig_type=std_logic lab=hd1}
+C {lab_pin.sym} 560 400 0 0 {name=l39 sig_type=std_logic lab=halt}
+C {lab_pin.sym} 640 400 0 0 {name=l40 sig_type=std_logic lab=hd1}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 750 400 0 0 {name=x15 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 710 400 0 0 {name=l39 sig_type=std_logic lab=hd1}
-C {lab_pin.sym} 790 400 0 0 {name=l40 sig_type=std_logic lab=hd2}
+C {lab_pin.sym} 710 400 0 0 {name=l41 sig_type=std_logic lab=hd1}
+C {lab_pin.sym} 790 400 0 0 {name=l42 sig_type=std_logic lab=hd2}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 900 400 0 0 {name=x16 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 860 400 0 0 {name=l41 sig_type=std_logic lab=hd2}
-C {lab_pin.sym} 940 400 0 0 {name=l42 sig_type=std_logic lab=hd3}
+C {lab_pin.sym} 860 400 0 0 {name=l43 sig_type=std_logic lab=hd2}
+C {lab_pin.sym} 940 400 0 0 {name=l44 sig_type=std_logic lab=hd3}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1050 400 0 0 {name=x17 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1010 400 0 0 {name=l43 sig_type=std_logic lab=hd3}
-C {lab_pin.sym} 1090 400 0 0 {name=l44 sig_type=std_logic lab=hd4}
+C {lab_pin.sym} 1010 400 0 0 {name=l45 sig_type=std_logic lab=hd3}
+C {lab_pin.sym} 1090 400 0 0 {name=l46 sig_type=std_logic lab=hd4}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 1200 400 0 0 {name=x18 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1160 400 0 0 {name=l45 sig_type=std_logic lab=hd4}
-C {lab_pin.sym} 1240 400 0 0 {name=l46 sig_type=std_logic lab=done}
+C {lab_pin.sym} 1160 400 0 0 {name=l47 sig_type=std_logic lab=hd4}
+C {lab_pin.sym} 1240 400 0 0 {name=l48 sig_type=std_logic lab=done}
 C {sg13g2_pr/cap_cpara.sym} 1200 -250 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1200 -280 0 0 {name=l47 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1200 -220 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -280 0 0 {name=l49 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1200 -220 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1250 -250 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1250 -280 0 0 {name=l49 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1250 -220 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1250 -280 0 0 {name=l51 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1250 -220 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 -250 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1300 -280 0 0 {name=l51 sig_type=std_logic lab=run}
-C {lab_pin.sym} 1300 -220 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 -280 0 0 {name=l53 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1300 -220 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1350 -250 0 0 {name=C4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1350 -280 0 0 {name=l53 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 1350 -220 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1350 -280 0 0 {name=l55 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 1350 -220 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 -250 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 -280 0 0 {name=l55 sig_type=std_logic lab=smp}
-C {lab_pin.sym} 1400 -220 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 -280 0 0 {name=l57 sig_type=std_logic lab=smp}
+C {lab_pin.sym} 1400 -220 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {stop lags start by two inverters, about half an LSB} -40 -60 0 0 0.2 0.2 {}
+T {run and runb one gate each from halt, so both tails are cut within an inverter delay} 450 40 0 0 0.2 0.2 {}
+T {smp follows runb, so the latches sample a frozen ring} 600 200 0 0 0.2 0.2 {}
 T {stage 0 reset off in power-down, where the ring parks low; counter held clear} 700 -320 0 0 0.2 0.2 {}
 T {four-stage tail run lines, about 60 um each} 1200 -320 0 0 0.2 0.2 {}
 T {smp runs to eight latches} 1380 -200 0 0 0.2 0.2 {}
