@@ -33,5 +33,9 @@ Ring core
 - At the floor current the 1/20 pair gives DC hysteresis (76 mV at tt, 321 mV at ss_cold), because the delay inverters' output conductance at their switching point is far below the pair's transconductance. It fell to 11 mV at 1/40 and 0 at 1/80, which the ring does not tolerate. This is open.
 - Larger stages with a high tail current fell into the even mode at ss_cold (p_k and p_k+4 nearly in phase). The kept stage reaches 1.03 ns at best at ss_cold, so the ring does not lock there yet.
 - The preset replica is fed from the constant-gm reference, whose current falls to 0.7x at ss_cold and rises to 1.5x at ff_hot, while the ring needs the opposite. The open-loop LSB at the preset is +61 % at ss_cold and -35 % at ff_hot.
-- In power-down stage 0's inputs oppose its reset state after the wire inversion, and with the tails cut its reset devices still conduct through a delay transistor and a pair transistor via the shared tail node, about 20 uA per path.
 - A floor leg of 30 % of the typical nominal current already gave 824 ps at ff_hot, so the floor leg was cut to 1.8 um.
+- The power-down current of the ring core was 36 to 46 uA while stages 1 to 3 were parked high through their reset devices, because stage 0's inputs then opposed its own state and current flowed through the shared tail nodes. Every ring node is now parked at VSS by an NMOS gated by enb, the resets of stages 1 to 3 are tied off, and the gate holds stage 0's reset off in power-down.
+- Tail sources and switches twice as wide let the ring reach 806 ps at ss_cold, and diode loads the size of the pair, from the tail nodes to each output, removed the DC hysteresis at every corner and in every mismatch sample. That stage was taken out again. With the tails cut, the diode loads connect the high output of a stage to its low output through the floating tail node, so the ring does not freeze: phase 0 kept toggling for 2 ns after stop, the counter kept counting, and the calibration read low counts and searched the wrong way (LSB 64 ps at tt). A stage that is both free of hysteresis and freezes cleanly is open.
+- The current needed at ss_cold is about five times that at tt, because the three-device stack at 1.08 V limits the stage, so no V->I places all three lock points with a good sensitivity.
+- A floor reference of Vgs over R was flat over corners but oscillated, because its positive loop through the PMOS mirror is faster than its negative loop through the 71 kOhm resistor, and it did not settle within 50 ns of enable even with a MOS capacitor and a start-up kick. The floor stays on the constant-gm reference.
+- The stop path cut the NMOS tails 85 ps before the PMOS tails, because runb came from an or2 cell with one more stage than run, and smp fired before the PMOS tails were off. In a debug run both outputs of stage 3 stood near 0.9 V when smp rose, and the conversions at tt read 0.5 to 2.1 codes high. run and runb now come from one gate each, 18 ps apart, and smp follows runb.

@@ -74,7 +74,7 @@ C {lab_pin.sym} -180 270 0 0 {name=l39 lab=vng}
 C {lab_pin.sym} -220 300 0 0 {name=l40 lab=enb}
 C {lab_pin.sym} -180 330 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} -180 300 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M11 l=1u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M11 l=1u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l44 lab=vpg}
 C {lab_pin.sym} 120 -270 0 0 {name=l45 lab=vbn}
@@ -98,11 +98,11 @@ C {lab_pin.sym} 780 -500 0 0 {name=l56 lab=enb}
 C {lab_pin.sym} 820 -470 0 0 {name=l57 lab=vis}
 C {lab_pin.sym} 820 -500 0 0 {name=l58 lab=VDD}
 T {cut in power-down} 840 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -350 0 0 {name=R2 w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -350 0 0 {name=R2 w=1e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -380 0 0 {name=l59 lab=vis}
 C {lab_pin.sym} 800 -320 0 0 {name=l60 lab=vir}
 T {degeneration} 820 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M15 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M15 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l61 lab=vir}
 C {lab_pin.sym} 780 -200 0 0 {name=l62 lab=vhold}
 C {lab_pin.sym} 820 -170 0 0 {name=l63 lab=vbn}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 820 70 0 0 {name=l65 lab=vbn}
 C {lab_pin.sym} 780 100 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 820 130 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 820 100 0 0 {name=l68 lab=VSS}
-T {1/16 of an NMOS tail} 840 110 0 0 0.2 0.2 {}
+T {1/8 of an NMOS tail} 840 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M17 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 0 {name=l69 lab=vbp}
 C {lab_pin.sym} 1080 100 0 0 {name=l70 lab=vbn}
@@ -142,11 +142,11 @@ C {lab_pin.sym} 1620 -530 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1580 -500 0 0 {name=l86 lab=enb}
 C {lab_pin.sym} 1620 -470 0 0 {name=l87 lab=rps}
 C {lab_pin.sym} 1620 -500 0 0 {name=l88 lab=VDD}
-T {replica of M14, M15, R2, 8x} 1640 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 -350 0 0 {name=R3 w=8e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {replica of M14, M15, R2} 1640 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 -350 0 0 {name=R3 w=16e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -380 0 0 {name=l89 lab=rps}
 C {lab_pin.sym} 1600 -320 0 0 {name=l90 lab=rpr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M22 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M22 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l91 lab=rpr}
 C {lab_pin.sym} 1580 -200 0 0 {name=l92 lab=vpre}
 C {lab_pin.sym} 1620 -170 0 0 {name=l93 lab=vpre}
@@ -157,12 +157,12 @@ C {lab_pin.sym} 1580 100 0 0 {name=l96 lab=pre}
 C {lab_pin.sym} 1620 130 0 0 {name=l97 lab=rpn}
 C {lab_pin.sym} 1620 100 0 0 {name=l98 lab=VSS}
 T {replica on} 1640 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M24 l=1u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M24 l=1u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l99 lab=rpn}
 C {lab_pin.sym} 1580 300 0 0 {name=l100 lab=vng}
 C {lab_pin.sym} 1620 330 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 1620 300 0 0 {name=l102 lab=VSS}
-T {nominal V->I current x 8} 1640 310 0 0 0.2 0.2 {}
+T {nominal V->I current x scale} 1640 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 0 {name=l103 lab=VDD}
 C {lab_pin.sym} 1880 -200 0 0 {name=l104 lab=pre}

@@ -16,25 +16,25 @@ C {ipin.sym} -400 -60 0 0 {name=prst lab=rst}
 C {ipin.sym} -400 -30 0 0 {name=prstb lab=rstb}
 C {iopin.sym} -400 0 0 0 {name=pVDD lab=VDD}
 C {iopin.sym} -400 30 0 0 {name=pVSS lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=0.2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M1 l=0.2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=tpa}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=VDD}
-T {PMOS tail source, wide for headroom at ss_cold} 40 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=M2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS tail source} 40 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -280 0 0 {name=M2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 0 {name=l5 lab=tpa}
 C {lab_pin.sym} -20 -280 0 0 {name=l6 lab=runb}
 C {lab_pin.sym} 20 -250 0 0 {name=l7 lab=tp}
 C {lab_pin.sym} 20 -280 0 0 {name=l8 lab=VDD}
 T {run switch} 40 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M3 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l9 lab=tna}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=VSS}
 T {NMOS tail source} 40 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l13 lab=tn}
 C {lab_pin.sym} -20 280 0 0 {name=l14 lab=run}
 C {lab_pin.sym} 20 310 0 0 {name=l15 lab=tna}
@@ -108,27 +108,3 @@ C {sg13g2_pr/cap_cpara.sym} 2160 0 0 0 {name=C4 model=cparasitic C=1f spiceprefi
 C {lab_pin.sym} 2160 -30 0 0 {name=l63 lab=tn}
 C {lab_pin.sym} 2160 30 0 0 {name=l64 lab=VSS}
 T {wire estimate} 1800 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M15 l=0.195u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -130 0 0 {name=l65 lab=tp}
-C {lab_pin.sym} 2380 -100 0 0 {name=l66 lab=outp}
-C {lab_pin.sym} 2420 -70 0 0 {name=l67 lab=outp}
-C {lab_pin.sym} 2420 -100 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=M16 l=0.39u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 70 0 0 {name=l69 lab=outp}
-C {lab_pin.sym} 2380 100 0 0 {name=l70 lab=outp}
-C {lab_pin.sym} 2420 130 0 0 {name=l71 lab=tn}
-C {lab_pin.sym} 2420 100 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -100 0 0 {name=M17 l=0.195u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 -130 0 0 {name=l73 lab=tp}
-C {lab_pin.sym} 2680 -100 0 0 {name=l74 lab=outn}
-C {lab_pin.sym} 2720 -70 0 0 {name=l75 lab=outn}
-C {lab_pin.sym} 2720 -100 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=M18 l=0.39u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 70 0 0 {name=l77 lab=outn}
-C {lab_pin.sym} 2680 100 0 0 {name=l78 lab=outn}
-C {lab_pin.sym} 2720 130 0 0 {name=l79 lab=tn}
-C {lab_pin.sym} 2720 100 0 0 {name=l80 lab=VSS}
-T {diode loads equal to the pair} 2400 -200 0 0 0.2 0.2 {}
-T {With the pair they add no differential conductance at mid-swing,} 2400 180 0 0 0.2 0.2 {}
-T {so the stage shows no DC hysteresis at the floor current, and they} 2400 200 0 0 0.2 0.2 {}
-T {damp the common mode. They also limit the swing at the floor current.} 2400 220 0 0 0.2 0.2 {}
