@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With LSB 99.0 ps a 10.0 ns interval is 101.01 LSB. A start/stop offset of -0.3 LSB truncates it to code 100, an error of -1.01 code.
      - blocks interval_10ns, function
      - The external stop path in the gate lags the start path by two inverters (half an LSB), so the code rounds.
-     - tdc deck: 18 conversions whose fractional parts spread over the LSB, rows interval_10ns, function_tt, function
+     - tdc deck: 13 conversions whose fractional parts spread over the LSB, rows interval_10ns, function_tt, function
    * - 2
      - A mid-supply preset leaves the PMOS V->I off at ss_cold, so the open-loop LSB is several times 100 ps and the lock point is beyond the reach of the search.
      - blocks lsb at ss_cold
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Clearing the TSPC counter drops bit 4 and clocks the extension counter, so a measurement of 58 makes the next one of 62 read 94 and the search walks the wrong way.
      - blocks lsb
      - The extension counter is held in clear while the ring is in reset.
-     - logic testbench (counts 48 to 63 in a row); tdc deck lock at every corner; a 24 ns conversion followed by a 0.35 ns one
+     - logic testbench (counts 48 to 63 in a row); tdc deck lock at every corner; a 13.72 ns conversion (count 17) followed by a 0.35 ns one
    * - 5
      - The search can raise vhold until the V->I is off, so the ring stops and the no-latch point is a stage with no current.
      - blocks ring_startup
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Stop can freeze tap 0 at mid-level, so the counter clock does not toggle while the encoder's gate reads ck0 as 1, an 8-code error.
      - blocks function
      - A Schmitt buffer after tap 0 drives both the counter clock and ck0.
-     - tdc deck: seven intervals 10 ps apart across the count edge near 6.35 ns
+     - tdc deck: five intervals 15 ps apart across the count edge near 6.35 ns
    * - R6
      - With stop falling 1.9 ns after start and start rising again 2.0 ns later, the ring has 0.1 ns to reset, because stop keeps the tails off.
      - design error

@@ -16,7 +16,25 @@ An 8-bit self-calibrating time-to-digital converter with a 100 ps LSB on IHP SG1
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by the sign-off tool with `signoff sim signoff/tdc.toml BENCH --corner CORNER`, and `signoff run` in CI recomputes the same deterministic runs. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| LSB after calibration | 96 to 104 ps | 100.03 | 133.24 | 99.39 | tdc | missed at ss_cold |
+| Enable to lock | at most 1000 ns | 881.2 | 881.2 | 881.2 | tdc | met |
+| 10.0 ns interval against 10 ns / LSB | within 1 code | +2.03 | +0.95 | +3.38 | tdc | missed |
+| Worst conversion error, typical corner | at most 1 code | 2.03 | | | tdc | missed |
+| Worst conversion error, every corner | at most 1 code | 2.03 | 1.90 | 5.22 | tdc | missed |
+| LSB drift over a 20 us hold | within 2 % | | | -0.005 | hold | met |
+| Power with the ring running | at most 1.2 mW | 0.672 | | | power | met |
+| Power-down current, reference running | at most 200 nA | 43.0 | | | power | met, logic leakage not included |
+| Stage hysteresis at the floor current | at most 5 mV | 76 | 321 | 0.25 | stage | missed |
+| Same, worst of 10 mismatch samples | at most 5 mV | 90.5 | | | stage | missed |
+| Ring periods within 50 ns of start-up | at least 10 | 26 | 15 | 43 | startup | met |
+| Pump buffer phase margin, worst of both vhold ends | at least 60 deg | 90.8 | 88.3 | 86.5 | cpbuf | met |
+| DNL, INL, model agreement, logic bench and reset, flow | | | | | | not built |
+
+Further figures of the same runs: the open-loop LSB at the preset is 99.0 ps at tt, 150.6 ps at ss_cold and 70.1 ps at ff_hot (tdc), and the held LSB at ff_hot is 98.96 ps before and 98.95 ps after the hold (hold). The stretch row for lock within 500 ns is missed (881 ns). Every open row and part stands in signoff/pending with its reason.
 
 ## Ports
 
@@ -63,4 +81,6 @@ It also needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, tclsh 
 - `make` netlists the schematics, builds the logic for d_cosim and runs the tdc deck at the typical corner.
 - `make test` runs the Tcl measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command of CI (.ci/run).
 
-CI_TIMES
+## Run times
+
+`.ci/run` in a fresh clone on this 8-core machine took 2339 s of wall time (39 min), above the 30-minute aim, and ended SIGNOFF OPEN. The longest transistor runs on one thread, from `signoff sim signoff/tdc.toml BENCH --corner CORNER`, are the hold deck at ff_hot (37.8 min of CPU) and the tdc deck at ff_hot (36.8 min), at tt 29.7 min and at ss_cold 22.4 min, and the power deck at tt 26.4 min, all above the 20-minute target. About 700 PSP transistors run for about 550 ns of ring activity in each deck.
