@@ -83,4 +83,4 @@ It also needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, tclsh 
 
 ## Run times
 
-`.ci/run` in a fresh clone on this 8-core machine took 2339 s of wall time (39 min), above the 30-minute aim, and ended SIGNOFF OPEN. The longest transistor runs on one thread, from `signoff sim signoff/tdc.toml BENCH --corner CORNER`, are the hold deck at ff_hot (37.8 min of CPU) and the tdc deck at ff_hot (36.8 min), at tt 29.7 min and at ss_cold 22.4 min, and the power deck at tt 26.4 min, all above the 20-minute target. About 700 PSP transistors run for about 550 ns of ring activity in each deck.
+`.ci/run` in a fresh clone on this 8-core machine took 2339 s of wall time (39 min), above the 30-minute aim, and ended SIGNOFF OPEN. The longest transistor runs on one thread, from `signoff sim signoff/tdc.toml BENCH --corner CORNER`, are the hold deck at ff_hot (37.8 min of CPU) and the tdc deck at ff_hot (36.8 min), at tt 29.7 min and at ss_cold 22.4 min, and the power deck at tt 26.4 min, all above the 20-minute target. About 650 PSP transistors (646 in the top level) run for about 550 ns of ring activity in each deck.
