@@ -38,5 +38,5 @@ Ring core
 - Tail sources and switches twice as wide let the ring reach 806 ps at ss_cold, and diode loads the size of the pair, from the tail nodes to each output, removed the DC hysteresis at every corner and in every mismatch sample. That stage was taken out again. With the tails cut, the diode loads connect the high output of a stage to its low output through the floating tail node, so the ring does not freeze: phase 0 kept toggling for 2 ns after stop, the counter kept counting, and the calibration read low counts and searched the wrong way (LSB 64 ps at tt). A stage that is both free of hysteresis and freezes cleanly is open.
 - The current needed at ss_cold is about five times that at tt, because the three-device stack at 1.08 V limits the stage, so no V->I places all three lock points with a good sensitivity.
 - A floor reference of Vgs over R was flat over corners but oscillated, because its positive loop through the PMOS mirror is faster than its negative loop through the 71 kOhm resistor, and it did not settle within 50 ns of enable even with a MOS capacitor and a start-up kick. The floor stays on the constant-gm reference.
-- The stop path cut the NMOS tails 85 ps before the PMOS tails, because runb came from an or2 cell with one more stage than run, and smp fired before the PMOS tails were off. In a debug run both outputs of stage 3 stood near 0.9 V when smp rose, and the conversions at tt read 0.5 to 2.1 codes high. run and runb now come from one gate each, 18 ps apart, and smp follows runb. The conversions still read high after this change (0.6 to 2.0 codes at tt), so the drift was not their only cause, and the conversion offset is open.
-- Conversions read high by up to 2 codes at tt and 5 codes at ff_hot. A debug deck with vhold held at the ff_hot lock point shows the cause: after each release the ring period starts at 679 ps and settles to 811 ps only over about eight periods, so the starve current overshoots after every re-arm. The calibration averages this start over 64 periods, the short conversions do not. The bias lines vbp and vbn carry no decoupling, and the tail switches turning on at re-arm are the likely kick, which is not yet verified. Decoupling vbp and vbn, or switching the tails on the rail side of the sources, is the next step and is open.
+- The stop path cut the NMOS tails 85 ps before the PMOS tails, because runb came from an or2 cell with one more stage than run, and smp fired before the PMOS tails were off. In a scratch run of gate, ring, counter and latches at tt (not kept in the repository) both outputs of stage 3 stood near 0.9 V when smp rose, and the conversions at tt read 0.5 to 2.1 codes high. run and runb now come from one gate each, 18 ps apart, and smp follows runb. The conversions still read high after this change (0.6 to 2.0 codes at tt), so the drift was not their only cause, and the conversion offset is open.
+- Conversions read high by up to 2 codes at tt and 5 codes at ff_hot. A scratch deck of gate, ring, counter and latches with vhold held at the ff_hot lock point (0.975 V), run through signoff sim at ff_hot and not kept in the repository, shows the cause: after each release the ring period starts at 679 ps and settles to 811 ps only over about eight periods, so the starve current overshoots after every re-arm. The calibration averages this start over 64 periods, the short conversions do not. The bias lines vbp and vbn carry no decoupling, and the tail switches turning on at re-arm are the likely kick, which is not yet verified. Decoupling vbp and vbn, or switching the tails on the rail side of the sources, is the next step and is open.
