@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix.
+Each note gives what failed, its cause and the fix. Unless a note names a bench of the project, its figures come from scratch block decks run at the corner it names with the kit's models, which are not kept in the repository.
 
 Netlisting
 ----------

@@ -7,8 +7,8 @@ set hold_after_stop 3e-9
 set rearm 3e-9
 
 # Groups of conversions: the first start in s, then intervals in ns. An entry
-# "T last" lets stop fall 1.9 ns after start, with the next start exactly
-# 2.0 ns after both are low.
+# "T last" lets stop fall 1.9 ns after start falls, with the next start
+# exactly 2.0 ns after both are low.
 set groups(tdc) {
     {1200e-9 {
         2.574 3.611 4.948 1.237
