@@ -40,3 +40,16 @@ Ring core
 - A floor reference of Vgs over R was flat over corners but oscillated, because its positive loop through the PMOS mirror is faster than its negative loop through the 71 kOhm resistor, and it did not settle within 50 ns of enable even with a MOS capacitor and a start-up kick. The floor stays on the constant-gm reference.
 - The stop path cut the NMOS tails 85 ps before the PMOS tails, because runb came from an or2 cell with one more stage than run, and smp fired before the PMOS tails were off. In a scratch run of gate, ring, counter and latches at tt (not kept in the repository) both outputs of stage 3 stood near 0.9 V when smp rose, and the conversions at tt read 0.5 to 2.1 codes high. run and runb now come from one gate each, 18 ps apart, and smp follows runb. The conversions still read high after this change (0.6 to 2.0 codes at tt), so the drift was not their only cause, and the conversion offset is open.
 - Conversions read high by up to 2 codes at tt and 5 codes at ff_hot. A scratch deck of gate, ring, counter and latches with vhold held at the ff_hot lock point (0.975 V), run through signoff sim at ff_hot and not kept in the repository, shows the cause: after each release the ring period starts at 679 ps and settles to 811 ps only over about eight periods, so the starve current overshoots after every re-arm. The calibration averages this start over 64 periods, the short conversions do not. The bias lines vbp and vbn carry no decoupling, and the tail switches turning on at re-arm are the likely kick, which is not yet verified. Decoupling vbp and vbn, or switching the tails on the rail side of the sources, is the next step and is open.
+
+Stage with a tail per output
+----------------------------
+
+The stage was redrawn with a PMOS and an NMOS tail for each output, each steered between the stage and a dummy branch by run and runb, so no node that stop leaves floating joins the two outputs. The figures below come from scratch ring decks of the ring core with eight latches as load and vhold set through 1 kOhm (not kept in the repository), run at tt, ss_cold and ff_hot with the kit's corner libraries, and from `signoff sim signoff/tdc.toml stage` and `startup` on the schematic netlists.
+
+- Always-on diode loads (P 0.6 um, N 0.3 um, from each output to its own tail node) with the pair at 1/8 removed the DC hysteresis at every corner and in 10 mismatch samples at every corner (0.25 mV, the sweep step). The ring fell into the even mode (p(k) equal to p(k+4), all stages static) at low currents: at ss_cold for vhold of 0.5 V and above, and at tt at the floor. The loads carry the whole tail current while the ring rests, so the high output sits one NMOS Vgs above the NMOS tail node (0.6 V at ss_cold at the floor, VDD 1.08 V) and the next stage barely switches. With 0.3 um and 0.15 um loads the startup deck counted 0 periods at every corner.
+- Loads smaller than the pair kept the ring running but brought the latch back (pair 1.2/0.6 um with loads 0.6/0.3 um: 202 mV at ss_cold). Loads larger than the pair removed it but stopped the ring at the floor. A PMOS load alone gave 154 mV at ss_cold.
+- Without loads, the tail per output alone removed the nominal hysteresis at every corner (0.25 mV), because the pair and the delay inverter of one output share that output's tail, so the pair only redistributes a current that the tail fixes. Mismatch brought it back (9.75 mV worst of 10 samples at tt, 67.75 mV at ss_cold), and the ring at the tt floor stopped after four periods in the startup deck.
+- The kept stage gates each diode load with a device driven by the stage input, so a load conducts only around the switching point and draws no current at rest, and the outputs swing fully. It gives 0.25 mV at tt, ss_cold and ff_hot and 0.25 mV in all 10 samples at tt (stage deck). The startup deck counts 54 periods at tt and 110 at ff_hot, and none at ss_cold, where p0 swings only between 0.78 V and 1.08 V at the floor.
+- Mirror diodes of 0.5 um and 0.75 um against tail fingers of 24 um and 16 um set the tail currents by narrow-width and DIBL effects as much as by the ratio. Diodes of one tail finger each made the mirrors exact but stopped the ring at the floor at every corner with the first loads, so the first mirrors were kept for now.
+- The ring's period at the floor spreads far more over corners than the constant-gm current does. With the floor leg at 3 um the scratch ring deck gives 3.3 ns at ss_cold and 913 ps at tt, and already with 2.2 um it gave 489 ps at ff_hot, so the lock point of 800 ps lies below the floor at ff_hot and the ring cannot be slowed to it there. The floor needs a current that rises at ss_cold and falls at ff_hot, which is open.
+- The tails and their steering switches are 24 um (P) and 16 um (N) at minimum length. Half that reached 874 ps at ss_cold at the top of the range, three times that 747 ps. With its gated loads the kept stage reaches 822 ps there, short of the 700 ps of the stage targets.

@@ -238,6 +238,33 @@ proc measure::worst {errors} {
     return $worst
 }
 
+# Least-squares line code = gain * interval / lsb + offset through the conversions.
+# The offset in codes shows the start and stop paths, the gain the LSB's drift.
+proc measure::line_fit {conversions lsb} {
+    set count [llength $conversions]
+    if {$count < 2} {
+        error "a line needs two conversions, not $count"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach conversion $conversions {
+        lassign $conversion rise edge code
+        set x [expr {($edge - $rise) / $lsb}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $code}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $code}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 0} {
+        error "the conversions all have one interval, so no line fits them"
+    }
+    set gain [expr {($count * $sxy - $sx * $sy) / $spread}]
+    return [list [expr {($sy - $gain * $sx) / $count}] $gain]
+}
+
 # The longest conversion, whose free-running ring gives the LSB.
 proc measure::longest {conversions} {
     set best ""
@@ -287,6 +314,9 @@ proc measure::tdc {path} {
     lappend lines [format "lock_ns = %.3f" [expr {$lock * 1e9}]]
     lappend lines [format "err_10ns_codes = %.4f" [worst_near $errors 10e-9 2e-12]]
     lappend lines [format "err_max_codes = %.4f" [worst $errors]]
+    lassign [line_fit $conversions $lsb] offset gain
+    lappend lines [format "offset_codes = %.4f" $offset]
+    lappend lines [format "gain = %.5f" $gain]
     return [join $lines \n]
 }
 
@@ -346,6 +376,383 @@ proc measure::startup {path} {
     return "periods = [full_periods $times [column $table p0] $release [expr {$release + 50e-9}]]"
 }
 
+# RING DECK
+
+namespace eval measure {
+    variable ringPoints {0 15 30 45 60 75 90 100}  ;# sweep points, vhold in % of vdd
+    variable lockTarget 100e-12
+}
+
+# Rising edges of p0 from the first rise of start until start falls, or the
+# end of the table when it never does. Returns the release, that end and the edges.
+proc measure::free_run {table} {
+    variable vdd
+    set times [column $table time]
+    set start [column $table start]
+    set half [expr {$vdd / 2}]
+    set release [lindex [crossings $times $start $half rise] 0]
+    if {$release eq ""} {
+        error "start never rises"
+    }
+    set end [lindex [within [crossings $times $start $half fall] $release Inf] 0]
+    if {$end eq ""} {
+        set end [lindex $times end]
+    }
+    set edges [within [crossings $times [column $table p0] $half rise] $release $end]
+    return [list $release $end $edges]
+}
+
+# LSB of a sweep run from its fourth to eighth p0 rising edges, as the deck
+# takes it, or nothing for a ring that stalls: fewer than eight edges in a run
+# that lasts 19 ns past release, as the deck's stall stop at 20 ns leaves it.
+proc measure::sweep_lsb {table} {
+    lassign [free_run $table] release end edges
+    if {[llength $edges] >= 8} {
+        return [expr {([lindex $edges 7] - [lindex $edges 3]) / 32}]
+    }
+    set length [expr {[lindex [column $table time] end] - $release}]
+    if {$length >= 19e-9} {
+        return ""
+    }
+    error "p0 has [llength $edges] rising edges after release, not eight, in a run cut [format %.2f [expr {$length * 1e9}]] ns after release"
+}
+
+# Time average of a vector over the whole table.
+proc measure::average {table name} {
+    set times [column $table time]
+    set values [column $table $name]
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + ($t1 - $t0) * ($v0 + $v1) / 2}]
+    }
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    if {$span <= 0} {
+        error "the waveform spans no time"
+    }
+    return [expr {$sum / $span}]
+}
+
+# Lock point from pairs of {vhold lsb} in rising vhold: the first crossing of
+# target from the top, linearly interpolated, or else the end nearer to it.
+# Returns vhold, the LSB there, 1 when target lies in the range, and the
+# vholds of the sweep points around the crossing.
+proc measure::lock_point {points target} {
+    if {[llength $points] < 2} {
+        error "fewer than two sweep points"
+    }
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        lassign $low v0 l0
+        lassign $high v1 l1
+        if {$v1 <= $v0} {
+            error "the sweep points are not in rising vhold"
+        }
+        if {($l0 - $target) * ($l1 - $target) <= 0 && $l1 != $l0} {
+            return [list [expr {$v0 + ($v1 - $v0) * ($target - $l0) / ($l1 - $l0)}] $target 1 $v0 $v1]
+        }
+    }
+    lassign [lindex $points 0] top topLsb
+    lassign [lindex $points end] floor floorLsb
+    if {abs($topLsb - $target) <= abs($floorLsb - $target)} {
+        return [list $top $topLsb 0 $top $top]
+    }
+    return [list $floor $floorLsb 0 $floor $floor]
+}
+
+# The line through the slope runs' {vhold lsb} pairs crossing target, kept
+# between the sweep points low and high.
+proc measure::refine {minus plus target low high} {
+    lassign $minus v0 l0
+    lassign $plus v1 l1
+    if {$l1 == $l0} {
+        error "the slope runs give the same LSB, [expr {$l0 * 1e12}] ps"
+    }
+    set vhold [expr {$v0 + ($v1 - $v0) * ($target - $l0) / ($l1 - $l0)}]
+    return [expr {min(max($vhold, $low), $high)}]
+}
+
+# Periods after release against the settled period from the eleventh edge on.
+# Returns the settled period, the offset summed over the first ten periods,
+# the first and second periods as deviations in percent, and the drift over
+# the settled window, its last two periods against its first two in percent.
+# Pairs, since a ring period can alternate by a part in a thousand.
+proc measure::release_offset {edges} {
+    if {[llength $edges] < 16} {
+        error "the free run has [llength $edges] rising edges of p0, fewer than 16"
+    }
+    set settled [expr {([lindex $edges end] - [lindex $edges 10]) / ([llength $edges] - 11)}]
+    set offset 0.0
+    for {set k 0} {$k < 10} {incr k} {
+        set period [expr {[lindex $edges $k+1] - [lindex $edges $k]}]
+        set offset [expr {$offset + $settled - $period}]
+    }
+    set deviations {}
+    foreach k {0 1} {
+        lappend deviations [expr {100 * ([lindex $edges $k+1] - [lindex $edges $k] - $settled) / $settled}]
+    }
+    set early [expr {([lindex $edges 12] - [lindex $edges 10]) / 2}]
+    set late [expr {([lindex $edges end] - [lindex $edges end-2]) / 2}]
+    return [list $settled $offset {*}$deviations [expr {100 * ($late - $early) / $settled}]]
+}
+
+# Skew between the two outputs of each stage: every crossing of op against the
+# nearest opposite crossing of on, both ways. Returns the signed skew of largest
+# size, positive when on is late.
+proc measure::stage_skew {table from to} {
+    variable vdd
+    set times [column $table time]
+    set half [expr {$vdd / 2}]
+    set worst ""
+    foreach stage {0 1 2 3} {
+        set positive [column $table op$stage]
+        set negative [column $table on$stage]
+        set pairs 0
+        foreach {opDirection onDirection} {rise fall fall rise} {
+            set partners [crossings $times $negative $half $onDirection]
+            if {[llength $partners] == 0} {
+                error "on$stage never crosses mid-supply"
+            }
+            foreach edge [within [crossings $times $positive $half $opDirection] $from $to] {
+                set nearest ""
+                foreach partner $partners {
+                    if {$nearest eq "" || abs($partner - $edge) < abs($nearest - $edge)} {
+                        set nearest $partner
+                    }
+                }
+                set skew [expr {$nearest - $edge}]
+                if {$worst eq "" || abs($skew) > abs($worst)} {
+                    set worst $skew
+                }
+                incr pairs
+            }
+        }
+        if {$pairs == 0} {
+            error "op$stage does not switch between $from and $to s"
+        }
+    }
+    return $worst
+}
+
+# Latch outputs at a time as a list of bits, lat0 first, x where undecided.
+proc measure::latch_bits {table when} {
+    variable vdd
+    set times [column $table time]
+    set bits {}
+    foreach k {0 1 2 3 4 5 6 7} {
+        set value [at $times [column $table lat$k] $when]
+        if {$value >= 0.65 * $vdd} {
+            lappend bits 1
+        } elseif {$value <= 0.35 * $vdd} {
+            lappend bits 0
+        } else {
+            lappend bits x
+        }
+    }
+    return $bits
+}
+
+# Position of a latch word as the encoder takes it: the nearest ideal pattern
+# in Hamming distance, the lowest position winning a tie.
+proc measure::position {bits} {
+    set word 0
+    foreach bit $bits index {0 1 2 3 4 5 6 7} {
+        if {$bit ni {0 1}} {
+            error "latch $index is undecided"
+        }
+        set word [expr {$word | ($bit << $index)}]
+    }
+    set best 9
+    set found 0
+    for {set k 0} {$k < 8} {incr k} {
+        set shift [expr {($k + 5) % 8}]
+        set ideal [expr {((0x0f << $shift) | (0x0f >> (8 - $shift))) & 0xff}]
+        set differ [expr {$word ^ $ideal}]
+        set distance 0
+        for {set b 0} {$b < 8} {incr b} {
+            incr distance [expr {($differ >> $b) & 1}]
+        }
+        if {$distance < $best} {
+            set best $distance
+            set found $k
+        }
+    }
+    return $found
+}
+
+# Frozen conversions after a time: for each stop, the latch position at smp
+# + 0.3 ns and 5 ns later, the crossings of ck0 in the 5 ns after smp, and the
+# crossings of p0 from start to smp, which show that the ring ran at all.
+# Returns one {stop first second toggles moves} per conversion, x for a read
+# with an undecided latch.
+proc measure::freezes {table after} {
+    variable vdd
+    set times [column $table time]
+    set half [expr {$vdd / 2}]
+    set start [column $table start]
+    set falls [crossings $times $start $half fall]
+    set stops [crossings $times [column $table stop] $half rise]
+    set samples [crossings $times [column $table smp] $half rise]
+    set clock [column $table ck0]
+    set clockEdges [concat [crossings $times $clock $half rise] [crossings $times $clock $half fall]]
+    set phase [column $table p0]
+    set phaseEdges [concat [crossings $times $phase $half rise] [crossings $times $phase $half fall]]
+    set found {}
+    foreach rise [within [crossings $times $start $half rise] $after Inf] {
+        set fall [lindex [within $falls $rise Inf] 0]
+        if {$fall eq ""} {
+            error "start at $rise s never falls"
+        }
+        set edge [lindex [within $stops $rise $fall] 0]
+        if {$edge eq ""} {
+            error "start at $rise s has no stop before start falls"
+        }
+        set sample [lindex [within $samples $edge $fall] 0]
+        if {$sample eq ""} {
+            error "smp does not rise after the stop at $edge s"
+        }
+        set first [expr {$sample + 0.3e-9}]
+        set second [expr {$first + 5e-9}]
+        if {$second > $fall} {
+            error "start falls [format %.3f [expr {($fall - $sample) * 1e9}]] ns after smp, before the second read"
+        }
+        set reads {}
+        foreach when [list $first $second] {
+            set bits [latch_bits $table $when]
+            lappend reads [expr {"x" in $bits ? "x" : [position $bits]}]
+        }
+        set toggles [llength [within $clockEdges $sample [expr {$sample + 5e-9}]]]
+        set moves [llength [within $phaseEdges $rise $sample]]
+        lappend found [list $edge {*}$reads $toggles $moves]
+    }
+    if {[llength $found] == 0} {
+        error "no conversion after [expr {$after * 1e9}] ns"
+    }
+    return $found
+}
+
+# A frozen stop misses when a read is undecided, the position moves or ck0
+# toggles, and so does a stop whose ring never ran, since it proves nothing.
+proc measure::freeze_miss {freeze} {
+    lassign $freeze edge first second toggles moves
+    return [expr {$first eq "x" || $second eq "x" || $first != $second || $toggles > 0 || $moves == 0}]
+}
+
+# A number in fixed point without a minus sign on zero.
+proc measure::fixed {value digits} {
+    set text [format %.${digits}f $value]
+    if {[string trimleft $text -] == 0} {
+        return [string trimleft $text -]
+    }
+    return $text
+}
+
+# The sweep tables sit beside the lock run's table: NAME_sweep_PCT.txt for
+# each point, NAME_minus.txt and NAME_plus.txt 10 mV either side of the
+# sweep's lock point.
+proc measure::ring {path} {
+    variable vdd
+    variable ringPoints
+    variable lockTarget
+    set stem [file rootname $path]
+    set lines {}
+
+    # LSB sweep
+    set points {}
+    set stalled 0
+    foreach pct $ringPoints {
+        set table [load ${stem}_sweep_$pct.txt]
+        set vhold [average $table vhold]
+        if {abs($vhold - $pct / 100.0 * $vdd) > 2e-3} {
+            error "the sweep run at $pct % of vdd holds vhold at [format %.1f [expr {$vhold * 1e3}]] mV"
+        }
+        set lsb [sweep_lsb $table]
+        if {$lsb eq ""} {
+            lappend lines "the ring stalls with vhold at $pct % of vdd"
+            incr stalled
+            continue
+        }
+        lappend points [list $vhold $lsb]
+        set name [expr {$pct == 0 ? "top" : ($pct == 100 ? "floor" : "${pct}pct")}]
+        lappend lines "lsb_${name}_ps = [fixed [expr {$lsb * 1e12}] 3]"
+    }
+    lappend lines "stalled_points = $stalled"
+
+    # lock point and slope
+    # The line through the slope runs places the lock run, as the deck does.
+    lassign [lock_point $points $lockTarget] sweepLock - inRange low high
+    set sides {}
+    foreach side {minus plus} sign {-1 1} where {below above} {
+        set table [load ${stem}_$side.txt]
+        set vhold [average $table vhold]
+        set expected [expr {min(max($sweepLock + $sign * 10e-3, 0.0), $vdd)}]
+        if {abs($vhold - $expected) > 2e-3} {
+            error "the $side run holds vhold at [format %.2f [expr {$vhold * 1e3}]] mV, not at [format %.2f [expr {$expected * 1e3}]] mV"
+        }
+        set lsb [sweep_lsb $table]
+        if {$lsb eq ""} {
+            lappend lines "the ring stalls 10 mV $where the lock point"
+        }
+        lappend sides [list $vhold $lsb]
+    }
+    lassign $sides minus plus
+    lassign $minus lowHold lowLsb
+    lassign $plus highHold highLsb
+    set lock $sweepLock
+    if {$lowLsb ne "" && $highLsb ne ""} {
+        if {$highHold - $lowHold < 5e-3} {
+            error "the slope runs are [format %.2f [expr {($highHold - $lowHold) * 1e3}]] mV apart"
+        }
+        set slope [expr {100 * ($highLsb - $lowLsb) / (($highHold - $lowHold) * 1e3) / (($highLsb + $lowLsb) / 2)}]
+        if {$inRange} {
+            set lock [refine $minus $plus $lockTarget $low $high]
+        }
+    }
+    lappend lines "vhold_sweep_mv = [fixed [expr {$sweepLock * 1e3}] 2]"
+    lappend lines "vhold_lock_mv = [fixed [expr {$lock * 1e3}] 2]"
+    lappend lines "lock_in_range = $inRange"
+    if {[info exists slope]} {
+        lappend lines "slope_pct_per_mv = [fixed $slope 4]"
+    }
+
+    # release offset and skew
+    set table [load $path]
+    set held [average $table vhold]
+    if {abs($held - $lock) > 2e-3} {
+        error "the lock run holds vhold at [format %.2f [expr {$held * 1e3}]] mV, not at the lock point [format %.2f [expr {$lock * 1e3}]] mV"
+    }
+    lassign [free_run $table] release end edges
+    lassign [release_offset $edges] settled offset first second drift
+    set skew [stage_skew $table [lindex $edges 10] [lindex $edges end]]
+    lappend lines "lsb_lock_ps = [fixed [expr {$settled / 8 * 1e12}] 3]"
+    lappend lines "offset_ps = [fixed [expr {$offset * 1e12}] 2]"
+    lappend lines "offset_lsb = [fixed [expr {$offset / ($settled / 8)}] 3]"
+    lappend lines "first_dev_pct = [fixed $first 3]"
+    lappend lines "second_dev_pct = [fixed $second 3]"
+    lappend lines "drift_pct = [fixed $drift 3]"
+    lappend lines "skew_ps = [fixed [expr {abs($skew) * 1e12}] 2]"
+
+    # freeze
+    set freezes [freezes $table $end]
+    set misses 0
+    set idle 0
+    set positions {}
+    foreach freeze $freezes {
+        lassign $freeze edge first second toggles moves
+        set miss [freeze_miss $freeze]
+        incr misses $miss
+        incr idle [expr {$moves == 0}]
+        if {$moves > 0 && $first ne "x" && $first ni $positions} {
+            lappend positions $first
+        }
+        lappend lines [format "stop at %.4f ns: position %s then %s, ck0 crossings %d, p0 crossings before smp %d%s" \
+            [expr {$edge * 1e9}] $first $second $toggles $moves [expr {$miss ? ", missed" : ""}]]
+    }
+    lappend lines "freeze_misses = $misses"
+    lappend lines "freeze_stops = [llength $freezes]"
+    lappend lines "freeze_phases = [llength $positions]"
+    lappend lines "idle_stops = $idle"
+    return [join $lines \n]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv deck path
     if {[info exists env(SIGNOFF_VDD)]} {
@@ -354,8 +761,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$path eq "" && [info exists env(SIGNOFF_DIR)]} {
         set path [file join $env(SIGNOFF_DIR) $deck.txt]
     }
-    if {$deck ni {tdc hold startup}} {
-        puts stderr "usage: measure.tcl tdc|hold|startup ?table?"
+    if {$deck ni {tdc hold startup ring}} {
+        puts stderr "usage: measure.tcl tdc|hold|startup|ring ?table?"
         exit 2
     }
     if {[catch {puts [measure::$deck $path]} message]} {

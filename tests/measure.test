@@ -212,23 +212,61 @@ proc tdc_table {period code10 code18} {
 
 test tdc-figures {lock time, LSB, preset LSB and errors of a known table} -body {
     set text [measure::tdc [tdc_table 800e-12 100 180]]
-    lrange [split $text \n] end-4 end
+    lrange [split $text \n] end-6 end-2
 } -result {{lsb_ps = 100.0000} {lsb_preset_ps = 110.0000} {lock_ns = 75.000} {err_10ns_codes = 0.0000} {err_max_codes = 0.0000}}
 
 test tdc-ten-low {a 10 ns conversion one code low reads -1} -body {
     set text [measure::tdc [tdc_table 800e-12 99 180]]
-    lrange [split $text \n] end-1 end
+    lrange [split $text \n] end-3 end-2
 } -result {{err_10ns_codes = -1.0000} {err_max_codes = 1.0000}}
 
 test tdc-long-high {an 18 ns conversion one code high is an error of one code} -body {
     set text [measure::tdc [tdc_table 800e-12 100 181]]
-    lrange [split $text \n] end-1 end
+    lrange [split $text \n] end-3 end-2
 } -result {{err_10ns_codes = 0.0000} {err_max_codes = 1.0000}}
 
 test tdc-lsb-scale {a ring of 1600 ps is an LSB of 200 ps, so 180 codes of 18 ns are 90 high} -body {
     set text [measure::tdc [tdc_table 1600e-12 50 180]]
-    list [lindex [split $text \n] end-4] [lindex [split $text \n] end]
+    list [lindex [split $text \n] end-6] [lindex [split $text \n] end-2]
 } -result {{lsb_ps = 200.0000} {err_max_codes = 90.0000}}
+
+test tdc-line {the figures end with the offset and gain of the line through the conversions} -body {
+    set text [measure::tdc [tdc_table 800e-12 100 181]]
+    lrange [split $text \n] end-1 end
+} -result {{offset_codes = -1.2500} {gain = 1.01250}}
+
+# Conversions as {rise edge code} with intervals in LSB of 100 ps.
+proc fit_cases {pairs} {
+    set found {}
+    foreach {lsbs code} $pairs {
+        lappend found [list 0 [expr {$lsbs * 100e-12}] $code]
+    }
+    return $found
+}
+
+test fit-offset {codes half a code above the intervals give an offset of +0.5 and a gain of 1} -body {
+    lmap value [measure::line_fit [fit_cases {10.5 11 40.5 41 100.5 101}] 100e-12] {format %.4f $value}
+} -result {0.5000 1.0000}
+
+test fit-sign {codes half a code below the intervals give an offset of -0.5} -body {
+    lmap value [measure::line_fit [fit_cases {10.5 10 100.5 100}] 100e-12] {format %.4f $value}
+} -result {-0.5000 1.0000}
+
+test fit-factor {codes twice the intervals give a gain of 2, not 1 or 0.5} -body {
+    lmap value [measure::line_fit [fit_cases {10 20 30 60 50 100}] 100e-12] {format %.4f $value}
+} -result {0.0000 2.0000}
+
+test fit-lsb {the same codes against an LSB of 200 ps give half the intervals, so a gain of 2} -body {
+    lmap value [measure::line_fit [fit_cases {20 20 60 60}] 200e-12] {format %.4f $value}
+} -result {0.0000 2.0000}
+
+test fit-one {a single conversion fits no line} -body {
+    measure::line_fit [fit_cases {10 10}] 100e-12
+} -returnCodes error -match glob -result {a line needs two conversions*}
+
+test fit-same-interval {conversions of one interval fit no line} -body {
+    measure::line_fit [fit_cases {10 10 10 11}] 100e-12
+} -returnCodes error -match glob -result {*no line fits*}
 
 proc hold_table {after {pulse {}}} {
     table [scratch hold.txt] 60e-9 10e-12 [dict create \
@@ -265,6 +303,393 @@ test startup-cut-short {a waveform shorter than the window fails} -body {
     set path [table [scratch short.txt] 40e-9 20e-12 [dict create rst [list {0 10e-9} 0] p0 [list [ring 2e-9 11e-9 39e-9] 0]]]
     measure::startup $path
 } -returnCodes error -match glob -result {*ends before 50 ns*}
+
+# RING DECK
+
+# Rising edges of p0 with the given periods, the first at first; the phase
+# toggles at each edge and halfway to the next.
+proc phase_edges {first periods} {
+    set edges {}
+    set time $first
+    foreach period $periods {
+        lappend edges $time [expr {$time + $period / 2}]
+        set time [expr {$time + $period}]
+    }
+    lappend edges $time
+    return $edges
+}
+
+# A sweep run: start rises at 0.2 ns, p0 runs from 1 ns with eight settled
+# periods after three fast ones.
+proc sweep_table {path period vhold} {
+    set periods [list [expr {$period - 60e-12}] [expr {$period - 30e-12}] [expr {$period - 10e-12}]]
+    lappend periods {*}[lrepeat 8 $period]
+    table $path [expr {1e-9 + 12 * $period}] 10e-12 [dict create \
+        start [list {0.2e-9} 0] \
+        p0 [list [phase_edges 1e-9 $periods] 0] \
+        vhold [list script [list expr $vhold]]]
+}
+
+test sweep-lsb {the fourth to eighth edges give the LSB, not the fast first periods} -body {
+    format %.3f [expr {[measure::sweep_lsb [measure::load [sweep_table [scratch sweep.txt] 800e-12 0.6]]] * 1e12}]
+} -result 100.000
+
+test sweep-lsb-scale {a period of 1600 ps is an LSB of 200 ps} -body {
+    format %.3f [expr {[measure::sweep_lsb [measure::load [sweep_table [scratch sweep.txt] 1600e-12 0.6]]] * 1e12}]
+} -result 200.000
+
+test sweep-cut-short {a run cut after five edges, before the stall stop, fails} -body {
+    set path [table [scratch sweep.txt] 6e-9 10e-12 [dict create \
+        start [list {0.2e-9} 0] p0 [list [phase_edges 1e-9 {800e-12 800e-12 800e-12 800e-12}] 0] vhold [list script {expr 0.6}]]]
+    measure::sweep_lsb [measure::load $path]
+} -returnCodes error -match glob -result {p0 has 5 rising edges after release, not eight, in a run cut 5.79 ns after release}
+
+test sweep-stalled {a ring that stops after five edges and runs to the stall stop has no LSB} -body {
+    set path [table [scratch sweep.txt] 20.1e-9 20e-12 [dict create \
+        start [list {0.2e-9} 0] p0 [list [phase_edges 1e-9 {800e-12 800e-12 800e-12 800e-12}] 0] vhold [list script {expr 0.6}]]]
+    measure::sweep_lsb [measure::load $path]
+} -result {}
+
+test sweep-no-release {a run whose start never rises fails} -body {
+    set path [table [scratch sweep.txt] 6e-9 10e-12 [dict create start [list {} 0] p0 [list [ring 800e-12 1e-9 5e-9] 0]]]
+    measure::sweep_lsb [measure::load $path]
+} -returnCodes error -result {start never rises}
+
+test average-step {the time average weighs each level by its time} -body {
+    set path [table [scratch average.txt] 4e-9 10e-12 [dict create vhold [list script {expr {$t < 1.005e-9 ? 0.0 : 0.8}}]]]
+    format %.3f [measure::average [measure::load $path] vhold]
+} -result 0.599
+
+test lock-interpolated {100 ps between 90 ps at 180 mV and 110 ps at 360 mV is 270 mV} -body {
+    lassign [measure::lock_point {{0 81e-12} {0.18 90e-12} {0.36 110e-12} {1.2 226e-12}} 100e-12] vhold lsb inRange
+    list [format %.1f [expr {$vhold * 1e3}]] [format %.1f [expr {$lsb * 1e12}]] $inRange
+} -result {270.0 100.0 1}
+
+test lock-first-crossing {a curve that crosses twice locks on the crossing nearest the top} -body {
+    lassign [measure::lock_point {{0 90e-12} {0.2 110e-12} {0.4 95e-12} {0.6 120e-12}} 100e-12] vhold
+    format %.1f [expr {$vhold * 1e3}]
+} -result 100.0
+
+test lock-too-slow {a ring slower than 100 ps everywhere locks at the top, out of range} -body {
+    lassign [measure::lock_point {{0 120e-12} {0.6 200e-12} {1.2 300e-12}} 100e-12] vhold lsb inRange
+    list $vhold [format %.1f [expr {$lsb * 1e12}]] $inRange
+} -result {0 120.0 0}
+
+test lock-too-fast {a ring faster than 100 ps everywhere locks at the floor, out of range} -body {
+    lassign [measure::lock_point {{0 50e-12} {0.6 70e-12} {1.2 90e-12}} 100e-12] vhold lsb inRange
+    list $vhold [format %.1f [expr {$lsb * 1e12}]] $inRange
+} -result {1.2 90.0 0}
+
+test lock-nearer-end {out of range, the end nearer to 100 ps wins, top or floor} -body {
+    list [lindex [measure::lock_point {{0 105e-12} {0.6 130e-12} {1.2 115e-12}} 100e-12] 0] \
+         [lindex [measure::lock_point {{0 115e-12} {0.6 130e-12} {1.2 105e-12}} 100e-12] 0]
+} -result {0 1.2}
+
+test lock-bracket {the sweep points around the crossing come back with the lock point} -body {
+    lrange [measure::lock_point {{0 81e-12} {0.18 90e-12} {0.36 110e-12} {1.2 226e-12}} 100e-12] 3 4
+} -result {0.18 0.36}
+
+test refine-line {98 ps at 470 mV and 99 ps at 490 mV reach 100 ps at 510 mV} -body {
+    format %.1f [expr {[measure::refine {0.47 98e-12} {0.49 99e-12} 100e-12 0.36 0.54] * 1e3}]
+} -result 510.0
+
+test refine-falling {a falling line is followed, not mirrored} -body {
+    format %.1f [expr {[measure::refine {0.47 101e-12} {0.49 99e-12} 100e-12 0.36 0.54] * 1e3}]
+} -result 480.0
+
+test refine-kept-high {a line that reaches 100 ps beyond the upper sweep point stops there} -body {
+    measure::refine {0.47 90e-12} {0.49 90.5e-12} 100e-12 0.36 0.54
+} -result 0.54
+
+test refine-kept-low {a line that reaches 100 ps below the lower sweep point stops there} -body {
+    measure::refine {0.47 109e-12} {0.49 109.5e-12} 100e-12 0.36 0.54
+} -result 0.36
+
+test refine-flat {slope runs of equal LSB fail} -body {
+    measure::refine {0.47 98e-12} {0.49 98e-12} 100e-12 0.36 0.54
+} -returnCodes error -match glob -result {the slope runs give the same LSB*}
+
+test lock-unordered {sweep points out of order fail} -body {
+    measure::lock_point {{0.6 90e-12} {0 110e-12}} 100e-12
+} -returnCodes error -result {the sweep points are not in rising vhold}
+
+test offset-known {fast first periods gain 185 ps on a settled 800 ps} -body {
+    set edges [phase_edges 1e-9 [concat {700e-12 750e-12 780e-12 790e-12 795e-12} [lrepeat 12 800e-12]]]
+    set rising [lmap {rise fall} [lrange $edges 0 end-1] {set rise}]
+    lappend rising [lindex $edges end]
+    lassign [measure::release_offset $rising] settled offset first second drift
+    list [format %.1f [expr {$settled * 1e12}]] [format %.1f [expr {$offset * 1e12}]] [format %.3f $first] [format %.3f $second] [format %.3f $drift]
+} -result {800.0 185.0 -12.500 -6.250 0.000}
+
+test offset-slow-start {slow first periods give a negative offset} -body {
+    set rising {0}
+    foreach period [concat {900e-12 850e-12} [lrepeat 15 800e-12]] {
+        lappend rising [expr {[lindex $rising end] + $period}]
+    }
+    lassign [measure::release_offset $rising] settled offset first second
+    list [format %.1f [expr {$offset * 1e12}]] [format %.3f $first] [format %.3f $second]
+} -result {-150.0 12.500 6.250}
+
+test offset-drift {a period still rising in the settled window shows as drift, with its sign} -body {
+    set rising {0}
+    foreach period [concat [lrepeat 10 800e-12] {796e-12 798e-12 800e-12 802e-12 804e-12 806e-12}] {
+        lappend rising [expr {[lindex $rising end] + $period}]
+    }
+    set falling {0}
+    foreach period [concat [lrepeat 10 800e-12] {806e-12 804e-12 802e-12 800e-12 798e-12 796e-12}] {
+        lappend falling [expr {[lindex $falling end] + $period}]
+    }
+    list [format %.3f [lindex [measure::release_offset $rising] 4]] [format %.3f [lindex [measure::release_offset $falling] 4]]
+} -result {0.999 -0.999}
+
+test offset-alternating {a period that alternates by one part in a thousand shows no drift} -body {
+    set rising {0}
+    foreach period [concat [lrepeat 10 800e-12] [lrepeat 3 830.0e-12 830.8e-12]] {
+        lappend rising [expr {[lindex $rising end] + $period}]
+    }
+    format %.3f [lindex [measure::release_offset $rising] 4]
+} -result 0.000
+
+test fixed-zero {a small negative number prints as zero, with no minus sign} -body {
+    list [measure::fixed -0.0004 3] [measure::fixed -0.004 2] [measure::fixed 2.5 1]
+} -result {0.000 0.00 2.5}
+
+test offset-short {a free run of 15 edges is too short for a settled period} -body {
+    measure::release_offset [lrepeat 15 0]
+} -returnCodes error -match glob -result {*15 rising edges of p0, fewer than 16}
+
+# Outputs of four stages: op runs at 800 ps and on is its complement, whose
+# falling edges lag by the first skew of a stage and rising edges by the second.
+proc skew_signals {skews} {
+    set signals [dict create]
+    foreach stage {0 1 2 3} skew $skews {
+        lassign $skew falling rising
+        set positive [ring 800e-12 [expr {1e-9 + $stage * 100e-12}] 9e-9]
+        set negative {}
+        set index 0
+        foreach edge $positive {
+            lappend negative [expr {$edge + ($index % 2 ? $rising : $falling)}]
+            incr index
+        }
+        dict set signals op$stage [list $positive 0]
+        dict set signals on$stage [list $negative 1]
+    }
+    return $signals
+}
+
+test skew-worst-late {the largest skew is found with on late on stage 2} -body {
+    set table [measure::load [table [scratch skew.txt] 10e-9 5e-12 [skew_signals {{10e-12 -10e-12} {0 0} {40e-12 0} {0 -20e-12}}]]]
+    format %.1f [expr {[measure::stage_skew $table 2e-9 8e-9] * 1e12}]
+} -result 40.0
+
+test skew-worst-order {the largest skew is found in either order and keeps its sign} -body {
+    set first [measure::load [table [scratch skew.txt] 10e-9 5e-12 [skew_signals {{-50e-12 0} {0 0} {30e-12 0} {0 0}}]]]
+    set second [measure::load [table [scratch skew.txt] 10e-9 5e-12 [skew_signals {{30e-12 0} {0 0} {-50e-12 0} {0 0}}]]]
+    list [format %.1f [expr {[measure::stage_skew $first 2e-9 8e-9] * 1e12}]] [format %.1f [expr {[measure::stage_skew $second 2e-9 8e-9] * 1e12}]]
+} -result {-50.0 -50.0}
+
+test skew-other-pair {op falling against on rising is measured too} -body {
+    set table [measure::load [table [scratch skew.txt] 10e-9 5e-12 [skew_signals {{0 0} {0 0} {0 0} {0 35e-12}}]]]
+    format %.1f [expr {[measure::stage_skew $table 2e-9 8e-9] * 1e12}]
+} -result 35.0
+
+test skew-still-stage {a stage that does not switch fails} -body {
+    set signals [skew_signals {{0 0} {0 0} {0 0} {0 0}}]
+    dict set signals op3 [list {} 0]
+    measure::stage_skew [measure::load [table [scratch skew.txt] 10e-9 5e-12 $signals]] 2e-9 8e-9
+} -returnCodes error -match glob -result {op3 does not switch*}
+
+test skew-missing-output {a table without on1 fails} -body {
+    set signals [skew_signals {{0 0} {0 0} {0 0} {0 0}}]
+    dict unset signals on1
+    measure::stage_skew [measure::load [table [scratch skew.txt] 10e-9 5e-12 $signals]] 2e-9 8e-9
+} -returnCodes error -match glob -result {the waveform has no vector on1*}
+
+test position-ideal {each ideal latch pattern reads as its own position} -body {
+    set found {}
+    foreach word {0xe1 0xc3 0x87 0x0f 0x1e 0x3c 0x78 0xf0} {
+        lappend found [measure::position [lmap b {0 1 2 3 4 5 6 7} {expr {($word >> $b) & 1}}]]
+    }
+    set found
+} -result {0 1 2 3 4 5 6 7}
+
+test position-bubble {a pattern with a bubble takes the nearest position} -body {
+    measure::position {1 1 1 1 0 0 1 0}
+} -result 3
+
+test position-undecided {an undecided latch has no position} -body {
+    measure::position {1 1 x 1 0 0 0 0}
+} -returnCodes error -result {latch 2 is undecided}
+
+# Latch outputs holding the pattern of a position, switching to a second one at a time.
+proc latch_signals {position {later ""} {from 0}} {
+    set signals [dict create]
+    set shift [expr {($position + 5) % 8}]
+    set word [expr {((0x0f << $shift) | (0x0f >> (8 - $shift))) & 0xff}]
+    set laterWord $word
+    if {$later ne ""} {
+        set shift [expr {($later + 5) % 8}]
+        set laterWord [expr {((0x0f << $shift) | (0x0f >> (8 - $shift))) & 0xff}]
+    }
+    foreach b {0 1 2 3 4 5 6 7} {
+        set before [expr {1.2 * (($word >> $b) & 1)}]
+        set after [expr {1.2 * (($laterWord >> $b) & 1)}]
+        dict set signals lat$b [list script "expr {\$t < $from ? $before : $after}"]
+    }
+    return $signals
+}
+
+# One conversion: start at 1 ns, stop at 3.5 ns, smp 0.2 ns after stop,
+# both low at 10 ns; ck0 and p0 take the given edges.
+proc freeze_table {latches clock {fall 10e-9} {phase {1.5e-9 2e-9 2.5e-9}}} {
+    table [scratch freeze.txt] 12e-9 10e-12 [dict merge [dict create \
+        start [list [list 1e-9 $fall] 0] \
+        stop [list [list 3.5e-9 $fall] 0] \
+        smp [list [list 3.7e-9 $fall] 0] \
+        ck0 [list $clock 1] \
+        p0 [list $phase 1]] $latches]
+}
+
+test freeze-held {a frozen position and a still ck0 are no miss} -body {
+    set freezes [measure::freezes [measure::load [freeze_table [latch_signals 5] {}]] 0]
+    list [llength $freezes] [lrange [lindex $freezes 0] 1 end] [measure::freeze_miss [lindex $freezes 0]]
+} -result {1 {5 5 0 3} 0}
+
+test freeze-moved {a position that moves after the first read is a miss} -body {
+    set freezes [measure::freezes [measure::load [freeze_table [latch_signals 5 6 6e-9] {}]] 0]
+    list [lrange [lindex $freezes 0] 1 end] [measure::freeze_miss [lindex $freezes 0]]
+} -result {{5 6 0 3} 1}
+
+test freeze-clock {a ck0 toggle within 5 ns of smp is a miss} -body {
+    set freezes [measure::freezes [measure::load [freeze_table [latch_signals 2] {5e-9}]] 0]
+    list [lrange [lindex $freezes 0] 1 end] [measure::freeze_miss [lindex $freezes 0]]
+} -result {{2 2 1 3} 1}
+
+test freeze-clock-before {a ck0 edge before smp is no miss} -body {
+    set freezes [measure::freezes [measure::load [freeze_table [latch_signals 2] {3.0e-9}]] 0]
+    measure::freeze_miss [lindex $freezes 0]
+} -result 0
+
+test freeze-undecided {a latch at mid-supply is a miss} -body {
+    set latches [latch_signals 1]
+    dict set latches lat4 [list script {expr 0.6}]
+    set freezes [measure::freezes [measure::load [freeze_table $latches {}]] 0]
+    list [lrange [lindex $freezes 0] 1 end] [measure::freeze_miss [lindex $freezes 0]]
+} -result {{x x 0 3} 1}
+
+test freeze-idle {a ring that never ran before smp is a miss} -body {
+    set freezes [measure::freezes [measure::load [freeze_table [latch_signals 0] {} 10e-9 {}]] 0]
+    list [lrange [lindex $freezes 0] 1 end] [measure::freeze_miss [lindex $freezes 0]]
+} -result {{0 0 0 0} 1}
+
+test freeze-cut-short {start falling before the second read fails} -body {
+    measure::freezes [measure::load [freeze_table [latch_signals 1] {} 8e-9]] 0
+} -returnCodes error -match glob -result {start falls 4.300 ns after smp, before the second read}
+
+test freeze-no-smp {a table without smp fails} -body {
+    set path [freeze_table [latch_signals 1] {}]
+    set table [measure::load $path]
+    dict unset table smp
+    measure::freezes $table 0
+} -returnCodes error -match glob -result {the waveform has no vector smp*}
+
+test freeze-none {no conversion after the free run fails} -body {
+    measure::freezes [measure::load [freeze_table [latch_signals 1] {}]] 2e-9
+} -returnCodes error -match glob -result {no conversion after*}
+
+# A run whose ring stops after two periods and lasts to the stall stop.
+proc stalled_table {path vhold} {
+    table $path 20.1e-9 20e-12 [dict create \
+        start [list {0.2e-9} 0] \
+        p0 [list [phase_edges 1e-9 {800e-12 800e-12}] 0] \
+        vhold [list script [list expr $vhold]]]
+}
+
+# A whole ring run: sweep tables with LSB = 80 ps + 0.5 ps per % of vdd, which
+# is 100 ps at 40 %, 480 mV; slope runs at 470 and 490 mV of 98 and 99 ps,
+# whose line reaches 100 ps at 510 mV; and a lock run of 17 periods with two
+# conversions, the second of which moves.
+proc ring_tables {folder {lockHold 0.51} {minusHold 0.47} {stalls {}}} {
+    file mkdir $folder
+    foreach pct {0 15 30 45 60 75 90 100} {
+        set path [file join $folder ring_sweep_$pct.txt]
+        set vhold [expr {$pct / 100.0 * 1.2}]
+        if {$pct in $stalls} {
+            stalled_table $path $vhold
+        } else {
+            sweep_table $path [expr {8 * (80 + 0.5 * $pct) * 1e-12}] $vhold
+        }
+    }
+    sweep_table [file join $folder ring_minus.txt] 784e-12 $minusHold
+    if {"plus" in $stalls} {
+        stalled_table [file join $folder ring_plus.txt] 0.49
+    } else {
+        sweep_table [file join $folder ring_plus.txt] 792e-12 0.49
+    }
+    set periods [concat {700e-12 750e-12 780e-12 790e-12 795e-12} [lrepeat 12 800e-12]]
+    set free [expr {1e-9 + 17 * 800e-12 - 185e-12 + 100e-12}]
+    set signals [dict merge [dict create \
+        start [list [list 0.2e-9 $free [expr {$free + 2e-9}] [expr {$free + 11e-9}] [expr {$free + 13e-9}] [expr {$free + 22e-9}]] 0] \
+        stop [list [list [expr {$free + 4.5e-9}] [expr {$free + 11e-9}] [expr {$free + 15.6e-9}] [expr {$free + 22e-9}]] 0] \
+        smp [list [list [expr {$free + 4.7e-9}] [expr {$free + 11e-9}] [expr {$free + 15.8e-9}] [expr {$free + 22e-9}]] 0] \
+        ck0 [list {} 1] \
+        p0 [list [concat [phase_edges 1e-9 $periods] [expr {$free + 2.5e-9}] [expr {$free + 3e-9}] [expr {$free + 13.5e-9}] [expr {$free + 14e-9}]] 0] \
+        vhold [list script [list expr $lockHold]]] \
+        [latch_signals 3 4 [expr {$free + 18e-9}]]]
+    set skewFree [skew_signals {{0 0} {12e-12 0} {0 -25e-12} {0 0}}]
+    dict for {name signal} $skewFree {
+        set edges [lmap edge [lindex $signal 0] {expr {$edge + 6e-9}}]
+        dict set signals $name [list $edges [lindex $signal 1]]
+    }
+    return [table [file join $folder ring.txt] [expr {$free + 24e-9}] 10e-12 $signals]
+}
+
+test ring-figures {figures of a known ring run} -body {
+    split [measure::ring [ring_tables [scratch ring]]] \n
+} -result {{lsb_top_ps = 80.000} {lsb_15pct_ps = 87.500} {lsb_30pct_ps = 95.000} {lsb_45pct_ps = 102.500} {lsb_60pct_ps = 110.000} {lsb_75pct_ps = 117.500} {lsb_90pct_ps = 125.000} {lsb_floor_ps = 130.000} {stalled_points = 0} {vhold_sweep_mv = 480.00} {vhold_lock_mv = 510.00} {lock_in_range = 1} {slope_pct_per_mv = 0.0508} {lsb_lock_ps = 100.000} {offset_ps = 185.00} {offset_lsb = 1.850} {first_dev_pct = -12.500} {second_dev_pct = -6.250} {drift_pct = 0.000} {skew_ps = 25.00} {stop at 19.0250 ns: position 3 then 3, ck0 crossings 0, p0 crossings before smp 2} {stop at 30.1250 ns: position 3 then 4, ck0 crossings 0, p0 crossings before smp 2, missed} {freeze_misses = 1} {freeze_stops = 2} {freeze_phases = 1} {idle_stops = 0}}
+
+test ring-stalled-points {stalled sweep points print no LSB, are counted, and leave the lock to the rest} -body {
+    set lines [split [measure::ring [ring_tables [scratch ring] 0.51 0.47 {60 75 90 100}]] \n]
+    lrange $lines 0 9
+} -result {{lsb_top_ps = 80.000} {lsb_15pct_ps = 87.500} {lsb_30pct_ps = 95.000} {lsb_45pct_ps = 102.500} {the ring stalls with vhold at 60 % of vdd} {the ring stalls with vhold at 75 % of vdd} {the ring stalls with vhold at 90 % of vdd} {the ring stalls with vhold at 100 % of vdd} {stalled_points = 4} {vhold_sweep_mv = 480.00}}
+
+test ring-stalled-end {out of range among running points, the lock takes the last running point} -body {
+    set path [ring_tables [scratch ring] 0.36 0.35 {45 60 75 90 100}]
+    file delete [file join [file dirname $path] ring_plus.txt]
+    sweep_table [file join [file dirname $path] ring_plus.txt] 792e-12 0.37
+    lrange [split [measure::ring $path] \n] 9 12
+} -result {{vhold_sweep_mv = 360.00} {vhold_lock_mv = 360.00} {lock_in_range = 0} {slope_pct_per_mv = 0.0508}}
+
+test ring-stalled-slope {a stalled slope run prints no slope and leaves the sweep's lock point} -body {
+    set lines [split [measure::ring [ring_tables [scratch ring] 0.48 0.47 {plus}]] \n]
+    lrange $lines 9 13
+} -result {{the ring stalls 10 mV above the lock point} {vhold_sweep_mv = 480.00} {vhold_lock_mv = 480.00} {lock_in_range = 1} {lsb_lock_ps = 100.000}}
+
+test ring-all-stalled {a ring that stalls at all but one point has no lock point} -body {
+    measure::ring [ring_tables [scratch ring] 0.48 0.47 {15 30 45 60 75 90 100}]
+} -returnCodes error -result {fewer than two sweep points}
+
+test ring-lock-elsewhere {a lock run away from the lock point fails} -body {
+    measure::ring [ring_tables [scratch ring] 0.48]
+} -returnCodes error -match glob -result {the lock run holds vhold at 480.00 mV, not at the lock point 510.00 mV}
+
+test ring-slope-elsewhere {a slope run away from the sweep's lock point fails} -body {
+    measure::ring [ring_tables [scratch ring] 0.51 0.46]
+} -returnCodes error -match glob -result {the minus run holds vhold at 460.00 mV, not at 470.00 mV}
+
+test ring-missing-sweep {a missing sweep table fails} -body {
+    set path [ring_tables [scratch ring]]
+    file delete [file join [file dirname $path] ring_sweep_60.txt]
+    measure::ring $path
+} -returnCodes error -match glob -result {no waveform file*ring_sweep_60.txt}
+
+test ring-garbled-slope {a garbled slope table fails} -body {
+    set path [ring_tables [scratch ring]]
+    set stream [open [file join [file dirname $path] ring_plus.txt] a]
+    puts $stream "1e-8 1.2 nan 0.49"
+    close $stream
+    measure::ring $path
+} -returnCodes error -match glob -result {*not a number}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

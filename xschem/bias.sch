@@ -74,7 +74,7 @@ C {lab_pin.sym} -180 270 0 0 {name=l39 lab=vng}
 C {lab_pin.sym} -220 300 0 0 {name=l40 lab=enb}
 C {lab_pin.sym} -180 330 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} -180 300 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M11 l=1u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M11 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l44 lab=vpg}
 C {lab_pin.sym} 120 -270 0 0 {name=l45 lab=vbn}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1580 100 0 0 {name=l96 lab=pre}
 C {lab_pin.sym} 1620 130 0 0 {name=l97 lab=rpn}
 C {lab_pin.sym} 1620 100 0 0 {name=l98 lab=VSS}
 T {replica on} 1640 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M24 l=1u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M24 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l99 lab=rpn}
 C {lab_pin.sym} 1580 300 0 0 {name=l100 lab=vng}
 C {lab_pin.sym} 1620 330 0 0 {name=l101 lab=VSS}
