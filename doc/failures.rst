@@ -49,7 +49,9 @@ The stage was redrawn with a PMOS and an NMOS tail for each output, each steered
 - Always-on diode loads (P 0.6 um, N 0.3 um, from each output to its own tail node) with the pair at 1/8 removed the DC hysteresis at every corner and in 10 mismatch samples at every corner (0.25 mV, the sweep step). The ring fell into the even mode (p(k) equal to p(k+4), all stages static) at low currents: at ss_cold for vhold of 0.5 V and above, and at tt at the floor. The loads carry the whole tail current while the ring rests, so the high output sits one NMOS Vgs above the NMOS tail node (0.6 V at ss_cold at the floor, VDD 1.08 V) and the next stage barely switches. With 0.3 um and 0.15 um loads the startup deck counted 0 periods at every corner.
 - Loads smaller than the pair kept the ring running but brought the latch back (pair 1.2/0.6 um with loads 0.6/0.3 um: 202 mV at ss_cold). Loads larger than the pair removed it but stopped the ring at the floor. A PMOS load alone gave 154 mV at ss_cold.
 - Without loads, the tail per output alone removed the nominal hysteresis at every corner (0.25 mV), because the pair and the delay inverter of one output share that output's tail, so the pair only redistributes a current that the tail fixes. Mismatch brought it back (9.75 mV worst of 10 samples at tt, 67.75 mV at ss_cold), and the ring at the tt floor stopped after four periods in the startup deck.
-- The kept stage gates each diode load with a device driven by the stage input, so a load conducts only around the switching point and draws no current at rest, and the outputs swing fully. It gives 0.25 mV at tt, ss_cold and ff_hot and 0.25 mV in all 10 samples at tt (stage deck). The startup deck counts 54 periods at tt and 110 at ff_hot, and none at ss_cold, where p0 swings only between 0.78 V and 1.08 V at the floor.
+- Gating each diode load with a device driven by the stage input, so a load conducts only around the switching point and draws no current at rest, kept the hysteresis at 0.25 mV at every corner and in all 10 samples at tt (stage deck), and let the outputs swing fully. With 24 um and 16 um steering switches the ring rests with its tail nodes at the rails, and after release the scratch ring deck at tt counted the first ten periods 765 ps short of ten settled periods (7.6 LSB), with the first period 11 % fast.
+- Steering switches and tails of half that width cut the start offset to within 5 ps at the tt lock point and let the startup deck count 15 periods at ss_cold, but brought the hysteresis back (38.5 mV at tt, 222 mV at ss_cold), and neither a floor leg of twice the current nor larger loads removed it. The hysteresis follows the tail transistors' width, not their current.
+- The kept stage has 24 um and 16 um tails, 12 um and 8 um steering switches and the pair at 1/10 of the delay inverter. Its hysteresis is 0.25 mV at every corner and in all 10 samples at tt (a pair at 1/8 gave 5.75 mV in one sample), and the scratch ring deck at tt counts the first ten periods within 19 ps of ten settled periods at vhold 0.7 V and 0.8 V, around the lock point. The startup deck counts 50 periods at tt and 86 at ff_hot and none at ss_cold, where the ring does not swing fully at the floor.
 - Mirror diodes of 0.5 um and 0.75 um against tail fingers of 24 um and 16 um set the tail currents by narrow-width and DIBL effects as much as by the ratio. Diodes of one tail finger each made the mirrors exact but stopped the ring at the floor at every corner with the first loads, so the first mirrors were kept for now.
 - The ring's period at the floor spreads far more over corners than the constant-gm current does. With the floor leg at 3 um the scratch ring deck gives 3.3 ns at ss_cold and 913 ps at tt, and already with 2.2 um it gave 489 ps at ff_hot, so the lock point of 800 ps lies below the floor at ff_hot and the ring cannot be slowed to it there. The floor needs a current that rises at ss_cold and falls at ff_hot, which is open.
-- The tails and their steering switches are 24 um (P) and 16 um (N) at minimum length. Half that reached 874 ps at ss_cold at the top of the range, three times that 747 ps. With its gated loads the kept stage reaches 822 ps there, short of the 700 ps of the stage targets.
+- The tails and their steering switches are 24 um (P) and 16 um (N) at minimum length. Half that reached 874 ps at ss_cold at the top of the range, three times that 747 ps. A stage with its switches at half the tail width reaches 889 ps there (scratch ring deck, vhold 0), short of the 700 ps of the stage targets.

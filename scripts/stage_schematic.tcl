@@ -8,17 +8,17 @@ foreach {side out in cross} {p outp inn outn n outn inp outp} {
     set tag [string toupper $side]
     lappend devices \
         [list M${tag}1 pmos tpa$side vbp VDD VDD 24u 0.13u "PMOS tail of $out alone"] \
-        [list M${tag}2 pmos tp$side runb tpa$side VDD 24u 0.13u "steer to the stage"] \
-        [list M${tag}3 pmos dp$side run tpa$side VDD 24u 0.13u "steer to the dummy at stop"] \
+        [list M${tag}2 pmos tp$side runb tpa$side VDD 12u 0.13u "steer to the stage"] \
+        [list M${tag}3 pmos dp$side run tpa$side VDD 12u 0.13u "steer to the dummy at stop"] \
         [list M${tag}4 nmos dp$side dp$side VSS VSS 2u 0.13u "dummy near the tail level"] \
         [list M${tag}5 nmos tna$side vbn VSS VSS 16u 0.13u "NMOS tail of $out alone"] \
-        [list M${tag}6 nmos tn$side run tna$side VSS 16u 0.13u "steer to the stage"] \
-        [list M${tag}7 nmos dn$side runb tna$side VSS 16u 0.13u "steer to the dummy at stop"] \
+        [list M${tag}6 nmos tn$side run tna$side VSS 8u 0.13u "steer to the stage"] \
+        [list M${tag}7 nmos dn$side runb tna$side VSS 8u 0.13u "steer to the dummy at stop"] \
         [list M${tag}8 pmos dn$side dn$side VDD VDD 4u 0.13u "dummy near the tail level"] \
         [list M${tag}9 pmos $out $in tp$side VDD 4u 0.13u "delay inverter, sized for ss_cold"] \
         [list M${tag}10 nmos $out $in tn$side VSS 2u 0.13u ""] \
-        [list M${tag}11 pmos $out $cross tp$side VDD 0.5u 0.13u "pair, 1/8 of the delay inverter"] \
-        [list M${tag}12 nmos $out $cross tn$side VSS 0.25u 0.13u ""] \
+        [list M${tag}11 pmos $out $cross tp$side VDD 0.4u 0.13u "pair, 1/10 of the delay inverter"] \
+        [list M${tag}12 nmos $out $cross tn$side VSS 0.2u 0.13u ""] \
         [list M${tag}13 pmos $out $out lp$side VDD 0.6u 0.13u "diode load, on only while the input is low"] \
         [list M${tag}15 pmos lp$side $in tp$side VDD 1u 0.13u ""] \
         [list M${tag}14 nmos $out $out ln$side VSS 0.3u 0.13u "diode load, on only while the input is high"] \
