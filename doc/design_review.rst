@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases R1 to R6. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row marked pending names a test that is not built yet; it stands in the pending list.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases R1 to R6, and the review of the first cut and of the revised plan added F1 to F12. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row marked pending names a test that is not built yet; it stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,63 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - design error
      - Start and stop must both be low together for at least 2 ns before the next start, as the port table states.
      - tdc deck: a conversion with stop falling last, the next start exactly 2.0 ns after both are low
+   * - F1
+     - Conversions read 2.03 codes high at tt and 5.22 at ff_hot, because the ring's first periods after release ran fast (790 ps settling to 818 ps at tt) and a short conversion holds that whole gain.
+     - blocks function_tt, function, interval_10ns
+     - Tails steer into a dummy branch at stop, and the steering switches are kept at half the tail width, so the tail nodes store little charge while the ring rests. The tdc deck prints the offset and gain of a line through its conversions.
+     - ring deck (offset_ps, first_dev_pct), tdc deck (offset_codes, gain), rows function_tt, function, interval_10ns
+   * - F2
+     - The stage latched at DC at the floor (76 mV at tt, 321 mV at ss_cold), and diode loads on shared tails joined the outputs at stop so the ring did not freeze.
+     - blocks no_latch, function
+     - A tail per output, with that output's delay inverter and pair half on it, and diode loads gated by the stage input. No node joins the two outputs at stop.
+     - stage deck (rows no_latch, no_latch_mismatch); ring deck (skew_ps, freeze_misses); fault stage_sizes_exchanged
+   * - F3
+     - The three-device stack reached 1.03 ns at best at ss_cold against 800 ps needed.
+     - blocks lsb at ss_cold
+     - Wide tails and steering switches at minimum length. The stage still reaches only about 890 ps at ss_cold, which is open.
+     - ring deck (lsb_top_ps at ss_cold); tdc deck at ss_cold; pending
+   * - F4
+     - The preset replica is fed from the constant-gm current, so the open-loop LSB at the preset was 61 % high at ss_cold and 35 % low at ff_hot.
+     - eats margin of lock_time
+     - Not fixed yet. The preset source must track the ring's need.
+     - tdc deck (lsb_preset_ps); pending (preset_tracking)
+   * - F5
+     - The NMOS-input phase latch does not resolve inputs near 0.35 VDD at ss_cold.
+     - blocks function at ss_cold
+     - Not fixed yet. The latch must resolve 20 mV within 0.5 ns from 0.2 VDD to 0.8 VDD.
+     - pending (latch_low_common_mode)
+   * - F6
+     - Long runs took 22 to 38 minutes of CPU and CI 39 minutes on 8 cores.
+     - misses the CI aim
+     - Runs are timed and recorded. The conversion set and the lock are not cut yet.
+     - README run times; pending (cpu_time)
+   * - F7
+     - The fault stage_sizes_exchanged could not turn no_latch from pass to fail while no_latch already failed.
+     - leaves a planted fault unproven
+     - Comes with F2. With the kept stage the fault reads 500 mV at tt.
+     - signoff faults (stage_sizes_exchanged)
+   * - F8
+     - A preset through the V->I in diode connection settles with a time constant of about 67 ns on 10 pF.
+     - blocks lsb and lock_time
+     - Not fixed yet.
+     - tdc deck (lsb_preset_ps); pending (preset_tracking)
+   * - F9
+     - The LSB's slope S against vhold cannot be held within 0.15 to 0.30 %/mV over corners.
+     - blocks lsb
+     - The ring deck measures S at each corner. The pulse widths do not follow it yet.
+     - ring deck (slope_pct_per_mv); pending
+   * - F10
+     - A decoupling capacitor that holds a cut tail's kick to 1 mV settles in about 18 ns, far beyond the 2 ns re-arm time.
+     - blocks interval_10ns
+     - Tails steer into a dummy branch held near the tail level instead of being cut, so no decoupling capacitor is used.
+     - ring deck (offset_ps); tdc deck (offset_codes)
+   * - F11
+     - A tap frozen at its trip point leaves the counter and ck0 one count apart, 8 codes.
+     - blocks function
+     - The Schmitt buffer regenerates tap 0 for both. The tdc deck sweeps five intervals 15 ps apart across the count edge, not yet a few ps apart at the new period.
+     - tdc deck; pending
+   * - F12
+     - With the shorter lock each long run still takes 19 to 33 minutes and CI overruns its 30 minute aim.
+     - misses the CI aim
+     - The slowest corner is timed and recorded against the aim.
+     - README run times; pending (cpu_time)

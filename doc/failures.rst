@@ -55,3 +55,5 @@ The stage was redrawn with a PMOS and an NMOS tail for each output, each steered
 - Mirror diodes of 0.5 um and 0.75 um against tail fingers of 24 um and 16 um set the tail currents by narrow-width and DIBL effects as much as by the ratio. Diodes of one tail finger each made the mirrors exact but stopped the ring at the floor at every corner with the first loads, so the first mirrors were kept for now.
 - The ring's period at the floor spreads far more over corners than the constant-gm current does. With the floor leg at 3 um the scratch ring deck gives 3.3 ns at ss_cold and 913 ps at tt, and already with 2.2 um it gave 489 ps at ff_hot, so the lock point of 800 ps lies below the floor at ff_hot and the ring cannot be slowed to it there. The floor needs a current that rises at ss_cold and falls at ff_hot, which is open.
 - The tails and their steering switches are 24 um (P) and 16 um (N) at minimum length. Half that reached 874 ps at ss_cold at the top of the range, three times that 747 ps. A stage with its switches at half the tail width reaches 889 ps there (scratch ring deck, vhold 0), short of the 700 ps of the stage targets.
+- With the kept stage the calibration locks at 100.7 ps at tt, but the conversions read 2.2 to 3.8 codes low there (offset of the fitted line -2.28 codes), +2.46 codes high at ss_cold and 3.8 codes low at ff_hot (tdc deck in one `.ci/run`). The gate's start and stop paths were sized for the first cut's release and coasting and are not yet balanced against the redrawn stage, which is open.
+- At ff_hot the ring cannot be slowed to 800 ps (LSB 70.8 ps after calibration), so after the hold the warm-resume check finds a count outside 62 to 65 and recalibrates, and the hold deck gives no drift figure. It waits on the floor current.

@@ -20,21 +20,23 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| LSB after calibration | 96 to 104 ps | 100.03 | 133.24 | 99.39 | tdc | missed at ss_cold |
+| LSB after calibration | 96 to 104 ps | 100.71 | 116.23 | 70.80 | tdc | missed at ss_cold and ff_hot |
 | Enable to lock | at most 1000 ns | 881.2 | 881.2 | 881.2 | tdc | met |
-| 10.0 ns interval against 10 ns / LSB | within 1 code | +2.03 | +0.95 | +3.38 | tdc | missed |
-| Worst conversion error, typical corner | at most 1 code | 2.03 | | | tdc | missed |
-| Worst conversion error, every corner | at most 1 code | 2.03 | 1.90 | 5.22 | tdc | missed |
-| LSB drift over a 20 us hold | within 2 % | | | -0.005 | hold | met |
-| Power with the ring running | at most 1.2 mW | 0.672 | | | power | met |
-| Power-down current, reference running | at most 200 nA | 43.0 | | | power | met, logic leakage not included |
-| Stage hysteresis at the floor current | at most 5 mV | 76 | 321 | 0.25 | stage | missed |
-| Same, worst of 10 mismatch samples | at most 5 mV | 90.5 | | | stage | missed |
-| Ring periods within 50 ns of start-up | at least 10 | 26 | 15 | 43 | startup | met |
+| 10.0 ns interval against 10 ns / LSB | within 1 code | -3.29 | +2.96 | -4.24 | tdc | missed |
+| Worst conversion error, typical corner | at most 1 code | 3.75 | | | tdc | missed |
+| Worst conversion error, every corner | at most 1 code | 3.75 | 3.85 | 6.27 | tdc | missed |
+| LSB drift over a 20 us hold | within 2 % | | | no value | hold | not measured, the resume recalibrates |
+| Power with the ring running | at most 1.2 mW | 0.817 | | | power | met |
+| Power-down current, reference running | at most 200 nA | 86.4 | | | power | met, logic leakage not included |
+| Stage hysteresis at the floor current | at most 5 mV | 0.25 | 0.00 | 0.25 | stage | met |
+| Same, worst of 10 mismatch samples | at most 5 mV | 0.25 | | | stage | met |
+| Ring periods within 50 ns of start-up | at least 10 | 51 | none | 85 | startup | missed at ss_cold |
 | Pump buffer phase margin, worst of both vhold ends | at least 60 deg | 90.8 | 88.3 | 86.5 | cpbuf | met |
 | DNL, INL, model agreement, logic bench and reset, flow | | | | | | not built |
 
-Further figures of the same runs: the open-loop LSB at the preset is 99.0 ps at tt, 150.6 ps at ss_cold and 70.1 ps at ff_hot (tdc), and the held LSB at ff_hot is 98.96 ps before and 98.95 ps after the hold (hold). The stretch row for lock within 500 ns is missed (881 ns). Every open row and part stands in signoff/pending with its reason.
+All figures in the table come from one `.ci/run` in a fresh clone, that is `signoff run signoff/tdc.toml` on the schematic netlists. The fault stage_sizes_exchanged is caught there (no_latch reads 500 mV with the sizes exchanged). Further figures of the same run: the open-loop LSB at the preset is 98.4 ps at tt, 157.5 ps at ss_cold and 66.2 ps at ff_hot, and a straight line through the conversions has an offset of -2.28 codes at tt, +2.46 at ss_cold and -3.81 at ff_hot, with gains of 0.994, 1.003 and 0.994 (tdc). The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns).
+
+The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. Every open row and part stands in signoff/pending with its reason.
 
 ## Ports
 
@@ -54,7 +56,8 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 ## Operation
 
 - With start and stop low the gate resets stage 0 differentially with the tails on, so the ring rests at position 0, and the counter is cleared.
-- Start rising releases the ring. Each rising edge of phase 0, after a Schmitt buffer, advances the counter. Stop rising cuts the tail currents and freezes the ring, the latches sample 100 ps later, and the logic captures count, ck0 and latch bits into static registers about 1.6 ns after stop.
+- Each stage output has its own PMOS and NMOS tail, shared by the delay inverter and the pair half that drive that output, and a diode load that conducts only while the stage input is switching. The pair then only redistributes a current that the tail fixes, so the stage shows no DC hysteresis, and no node joins the two outputs when the tails are steered away.
+- Start rising releases the ring. Each rising edge of phase 0, after a Schmitt buffer, advances the counter. Stop rising steers the tail currents into dummy branches held near the tail level and freezes the ring, the latches sample 100 ps later, and the logic captures count, ck0 and latch bits into static registers about 1.6 ns after stop.
 - The encoder takes the position from the latches and uses ck0 to correct the count where the latches and the counter disagree next to the phase-0 edge.
 - The calibration presets vhold from a replica of the V->I and runs nine steps of one 51.2 ns measurement and one pump pulse, of 16, 8, 4, 2, 2, 1, 1/2 and 1/2 reference cycles and a last 1/2 at half current. The repeated steps take out the error that an up/down mismatch leaves. Lock takes 138 reference cycles (883 ns).
 - With cal low at en rising, the logic makes one measurement on the held voltage and asserts ready only for a count of 62 to 65, and otherwise runs the full calibration.
@@ -66,8 +69,8 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 | xschem/ | leaf cells: stage, bias, tap, schmitt, latch, tspc, gate, cp, cpbuf, hold |
 | spice/ | ring, counter and the top level tdc, hand-written SPICE above the leaf cells |
 | rtl/ | tdc_ctrl.sv and its single-vector wrapper for d_cosim |
-| benches/ | ngspice decks: tdc, hold, power, stage, startup, cpbuf |
-| scripts/ | Tcl measurements of the decks' waveforms, and the generator of the start/stop stimulus |
+| benches/ | ngspice decks: tdc, hold, power, stage, startup, cpbuf, ring |
+| scripts/ | Tcl measurements of the decks' waveforms, the generator of the start/stop stimulus, and the generator of the stage schematic |
 | tests/ | tcltest cases of the measurements, the logic testbench, the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design failures |
@@ -83,4 +86,4 @@ It also needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, tclsh 
 
 ## Run times
 
-`.ci/run` in a fresh clone on this 8-core machine took 2339 s of wall time (39 min), above the 30-minute aim, and ended SIGNOFF OPEN. The longest transistor runs on one thread, from `signoff sim signoff/tdc.toml BENCH --corner CORNER`, are the hold deck at ff_hot (37.8 min of CPU) and the tdc deck at ff_hot (36.8 min), at tt 29.7 min and at ss_cold 22.4 min, and the power deck at tt 26.4 min, all above the 20-minute target. About 650 PSP transistors (646 in the top level) run for about 550 ns of ring activity in each deck.
+`.ci/run` in a fresh clone on this 8-core machine spent 2675 s in `signoff run` (45 min with the build), above the 30-minute aim, and ended SIGNOFF FAIL only because the hold row was not yet listed as open. The long transistor runs of that CI run, one thread each and started together, took 23.7 min (tdc at ss_cold), 28.9 min (power at tt), 31.8 min (tdc at tt), 40.8 min (tdc at ff_hot) and 44.5 min (hold at ff_hot), 170 min in all, every one above the 20-minute target. The redrawn stage has 34 devices against the first cut's 14.
