@@ -36,7 +36,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 
 All figures in the table come from one `.ci/run` in a fresh clone, that is `signoff run signoff/tdc.toml` on the schematic netlists. The fault stage_sizes_exchanged is caught there (no_latch reads 500 mV with the sizes exchanged). Further figures of the same run: the open-loop LSB at the preset is 98.4 ps at tt, 157.5 ps at ss_cold and 66.2 ps at ff_hot, and a straight line through the conversions has an offset of -2.28 codes at tt, +2.46 at ss_cold and -3.81 at ff_hot, with gains of 0.994, 1.003 and 0.994 (tdc). The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns).
 
-The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. Every open row and part stands in signoff/pending with its reason.
+The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. At tt it locks at vhold 773 mV with S = 0.117 %/mV, a start offset of -0.06 LSB over the first ten periods, 6.9 ps of skew between the two outputs of a stage and 1 freeze miss in 8 stops. At ss_cold the LSB is 109.9 ps even at vhold 0 and the ring stalls above 60 % of VDD; at ff_hot it is 72.0 ps at the floor, so 100 ps lies outside the range at both (7 and 4 freeze misses in 8). Every open row and part stands in signoff/pending with its reason.
 
 ## Ports
 
