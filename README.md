@@ -86,4 +86,4 @@ It also needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, tclsh 
 
 ## Run times
 
-`.ci/run` in a fresh clone on this 8-core machine spent 2675 s in `signoff run` (45 min with the build), above the 30-minute aim, and ended SIGNOFF FAIL only because the hold row was not yet listed as open. The long transistor runs of that CI run, one thread each and started together, took 23.7 min (tdc at ss_cold), 28.9 min (power at tt), 31.8 min (tdc at tt), 40.8 min (tdc at ff_hot) and 44.5 min (hold at ff_hot), 170 min in all, every one above the 20-minute target. The redrawn stage has 34 devices against the first cut's 14.
+`.ci/run` in a fresh clone on this 8-core machine took 2908 s of wall time (48 min, 2832 s of it in `signoff run`), above the 30-minute aim, and ended SIGNOFF OPEN with 850 project tests passed and none failed. An earlier run of the same design spent 2675 s in `signoff run` and ended SIGNOFF FAIL only because the hold row was not yet listed as open. The long transistor runs of that CI run, one thread each and started together, took 23.7 min (tdc at ss_cold), 28.9 min (power at tt), 31.8 min (tdc at tt), 40.8 min (tdc at ff_hot) and 44.5 min (hold at ff_hot), 170 min in all, every one above the 20-minute target. The redrawn stage has 34 devices against the first cut's 14.
