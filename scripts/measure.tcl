@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Figures of the tdc, hold and startup decks from their wrdata tables.
+# Figures of the tdc, hold, startup and ring decks from their wrdata tables.
 
 namespace eval measure {
     variable vdd 1.2
