@@ -68,7 +68,7 @@ xstop stop stopin vdd 0 sg13g2_buf_1
 * CONVERTER CORE AS IN THE TOP LEVEL
 xgate start stop cstart cstop mode en run runb rst rstb smp clr done vdd 0 gate
 xring vhold en enb pre run runb rst rstb p0 p1 p2 p3 p4 p5 p6 p7 ck0 icp ibuf vpre vdd 0 ring
-xcount ck0 clr q0 q1 q2 q3 q4 vdd 0 counter
+xcount ck0 smp clr ck0q q0 q1 q2 q3 q4 vdd 0 counter
 xlat0 p0 p4 smp lat0 vdd 0 latch
 xlat1 p1 p5 smp lat1 vdd 0 latch
 xlat2 p2 p6 smp lat2 vdd 0 latch
@@ -81,7 +81,7 @@ xlat7 p7 p3 smp lat7 vdd 0 latch
 * LOADS OF THE TOP LEVEL
 xicp icp icp 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xibuf ibuf ibuf 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xsck0 ck0_s ck0 smp vdd 0 sg13g2_nand2_1
+xsck0 ck0_s ck0q smp vdd 0 sg13g2_nand2_1
 xsq4 q4_s q4 vdd 0 sg13g2_inv_1
 xsq3 q3_s q3 smp vdd 0 sg13g2_nand2_1
 xsq2 q2_s q2 smp vdd 0 sg13g2_nand2_1

@@ -57,3 +57,33 @@ The stage was redrawn with a PMOS and an NMOS tail for each output, each steered
 - The tails and their steering switches are 24 um (P) and 16 um (N) at minimum length. Half that reached 874 ps at ss_cold at the top of the range, three times that 747 ps. A stage with its switches at half the tail width reaches 889 ps there (scratch ring deck, vhold 0), short of the 700 ps of the stage targets.
 - With the kept stage the calibration locks at 100.7 ps at tt, but the conversions read 2.2 to 3.8 codes low there (offset of the fitted line -2.28 codes), +2.46 codes high at ss_cold and 3.8 codes low at ff_hot (tdc deck in one `.ci/run`). The gate's start and stop paths were sized for the first cut's release and coasting and are not yet balanced against the redrawn stage, which is open.
 - At ff_hot the ring cannot be slowed to 800 ps (LSB 70.8 ps after calibration), so after the hold the warm-resume check finds a count outside 62 to 65 and recalibrates, and the hold deck gives no drift figure. It waits on the floor current.
+
+Gate, bias and counter against the redrawn stage
+------------------------------------------------
+
+The notes below come from a scratch deck of gate, ring, counter and latches with vhold held at the tt lock point (0.773 V), run with the kit's tt libraries and not kept in the repository, unless they name a bench.
+
+- The conversions read about 3 codes low at tt because vbp and vbn were kicked when the tails steered at stop and re-armed. vbp fell 74 mV at stop and still stood 48 mV high at the next start, 3 ns later. The first conversion after a long rest read +1.4 codes and the later ones -2.3 to -3.9 codes. Decoupling of 1 pF, 2 pF and 4 pF on each line cut the kick step by step, but with the first cut's V->I current the lines then settled too slowly within the 3 ns rest. The V->I, its degeneration, its power-down switch, the floor leg and the mirror diodes were scaled by four, so the diodes keep their ratio to the tails, and each line carries 4 pF of cap_cmim.
+- run fell over about 600 ps because one nor2_2 drove the steering gates of all four stages (about 0.3 pF), so the ring coasted almost a full period after stop. run and runb now come from one nor2_2 through a buf_16 and an inv_16.
+- A tap that freezes near its trip point let the Schmitt output flip up to 1 ns after smp. The ripple counter then settled after done, and the 10 ns conversions read 16 to 32 codes low. A sg13g2_dllrq_1 latch, transparent while smp is low, now passes the counter clock, so count, ck0 and the phase latches are one snapshot. The ring deck still reports such late toggles of the raw ck0 as freeze misses (3 of 8 stops at tt).
+- With these three changes the tdc deck at tt (`signoff sim signoff/tdc.toml tdc --corner tt`, schematic netlists) locks at 100.01 ps in 881.2 ns and converts every interval within 0.631 codes; the 10 ns interval reads 0.009 codes off, and the line through the conversions has an offset of 0.466 codes and a gain of 0.995. The ring draws 0.980 mW while running (power deck at tt), up from 0.817 mW.
+- The kit's models give a wide single finger a very different current from narrow fingers at minimum length (scratch operating-point decks of one tail and its mirror diode at each corner). A PMOS of 24 um in one finger carries 1.5 times the current of a 4 um one at tt and 0.5 times at ss, where 6 times is expected; an NMOS of 16 um in one finger carries 14 to 19 times that of a 2 um one, where 8 times is expected. This sets much of the corner spread of the floor and the top. With fingered tails (4 um P, 2 um N fingers) and one-finger mirror diodes at L 0.13 um, the scratch ring deck (ring, bias, gate and eight latches) brought 100 ps inside the range at tt (64.7 to 313 ps) and at ff_hot (45.7 to 119 ps) and reached 103.6 ps at the top at ss_cold, but the stage latched again (18.5 mV at tt, 209 mV at ss_cold, stage deck). A PMOS tail of one 4 um finger removed the latch (0.25 mV at tt and ff_hot, 0 at ss_cold) but slowed the ring (178 ps at the top at ss_cold, 145 ps with three times the V->I current, where 47.5 mV of hysteresis came back). The hysteresis follows the ratio of the PMOS to the NMOS tail current, and about 1/8 or less is needed at ss_cold. The fingered stage was not kept.
+- Fingered tails with the 4 pF decoupling and the floor leg at 3 um did not start in the startup deck at any corner: at that low floor current the bias lines with their decoupling charged too slowly.
+- An ss_cold tdc run of an earlier state of these changes stopped at 43 ns with a timestep too small, and its cause was not found. With the changes as committed the ss_cold run completes (`signoff sim signoff/tdc.toml tdc --corner ss_cold`: LSB 114.62 ps, preset 177.03 ps, lock 881.24 ns, worst error 2.6 codes, 10 ns interval +1.76 codes, offset of the line +2.24 codes, gain 0.998), and so does ff_hot (`--corner ff_hot`: LSB 73.52 ps, preset 67.16 ps, worst error 8.78 codes, 10 ns interval -1.02 codes, offset -2.29 codes, gain 0.995). Both LSBs stay outside 96 to 104 ps, because 800 ps still lies outside the stage's range at those corners.
+
+Floor current
+-------------
+
+The figures below come from scratch copies of the startup deck, with the ring released at 700 ns or 1500 ns instead of 300 ns so that the bias has settled, and the floor leg's width changed in the bias netlist, run through `signoff sim signoff/tdc.toml startup --corner CORNER`; the copies are not kept in the repository.
+
+- With the V->I and the diodes scaled by four and 4 pF on each bias line, the floor leg of 12 um charges the lines slowly at ss_cold: 300 ns after the supply ramp starts, at the release of the startup deck, vbn stands at 0.52 V and vbp at 1.0 V, and they settle to 0.54 V and 0.49 V only after about 500 ns. Even settled, the ring at the ss_cold floor runs a 22.5 ns period, two periods in 50 ns. The startup deck at tt counts 29 periods (51 before the scaling).
+- Floor leg widths against the settled ring period: at ss_cold 12 um 22.5 ns, 24 um 1.64 ns (the swing then collapsed within 50 ns), 48 um 1.21 ns (39 periods in 50 ns); at ff_hot 12 um 586 ps, 6 um 643 ps, 3 um 876 ps, 2 um 1.09 ns (16 periods, then the ring stopped); at tt 3 um fewer than 12 periods in 50 ns and 2 um none. The stage deck keeps its hysteresis at 0.25 mV at tt and ff_hot and 0 at ss_cold with a 2 um leg.
+- So the constant-gm floor would have to be about 16 times stronger at ss_cold than at ff_hot, where it is about half as strong. No width serves all three corners: 3 um or less would let the ring be slowed to 800 ps at ff_hot but stops it at tt, and 24 um or more would start it at ss_cold but make ff_hot faster still. The 12 um leg was kept, and a floor current that rises at ss_cold and falls at ff_hot is still open.
+
+Count snapshot
+--------------
+
+The figures below come from a scratch copy of the ring deck with 24 conversions 35 ps apart from 5.9 ns, vhold held at 62 % of VDD at tt (the lock point), 0 at ss_cold and VDD at ff_hot, run through `signoff sim` at each corner and not kept in the repository.
+
+- At ff_hot the tdc deck read the conversions from 6.35 to 6.38 ns 8 codes low. The ring then stops at position 6, and the encoder subtracts 8 because the sampled ck0 is still high. The counter clock lags p0 by 282 ps at ff_hot (134 ps in the Schmitt buffer, the rest in the hold latch), and the ring still moves until about the time smp rises, 395 ps after stop, so the held ck0 shows p0 about three positions before the latched one. The encoder's corrections (ck0 high with position 6 or 7, ck0 low with position 0 or 1) hold only while that lag stays under about two positions. At tt the lag is 394 ps and at ss_cold 622 ps, but the ring there stops 45 ps (tt) and 200 ps (ss_cold) before smp.
+- Closing the hold latch one dlygate4sd3 after smp (440 ps at tt, 600 ps at ss_cold, 366 ps at ff_hot) made every conversion at ff_hot read within 1.3 codes of the interval over a whole period. At tt and ss_cold it let a late ck0 edge through whose carry through four TSPC bits took 800 ps (tt) and 1.32 ns (ss_cold), longer than the time left until done, so the logic read the count mid-ripple, 32 to 64 codes low. That delay was not kept.

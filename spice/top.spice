@@ -21,10 +21,11 @@ xcalb cal_s cal VDD VSS sg13g2_inv_1
 
 * analog to logic
 * The counter's low bits and ck0 pass only while the ring is halted (smp high), so their toggling at
-* the ring rate raises no event in the logic; bit 4 clocks the count extension and passes at all times.
+* the ring rate raises no event in the logic; bit 4 clocks the count extension and passes at all times
+* (the counter holds its clock from smp on, so no bit moves while smp is high).
 xsrst rst_s rst VDD VSS sg13g2_inv_1
 xsdone done_s done VDD VSS sg13g2_inv_1
-xsck0 ck0_s ck0 smp VDD VSS sg13g2_nand2_1
+xsck0 ck0_s ck0q smp VDD VSS sg13g2_nand2_1
 xsq4 q4_s q4 VDD VSS sg13g2_inv_1
 xsq3 q3_s q3 smp VDD VSS sg13g2_nand2_1
 xsq2 q2_s q2 smp VDD VSS sg13g2_nand2_1
@@ -62,7 +63,7 @@ aout [d_ready d_ovf d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [ready ovf code7 co
 * CONVERTER
 xgate start stop cstart cstop mode aen run runb rst rstb smp clr done VDD VSS gate
 xring vhold aen aenb pre run runb rst rstb p0 p1 p2 p3 p4 p5 p6 p7 ck0 icp ibuf vpre VDD VSS ring
-xcount ck0 clr q0 q1 q2 q3 q4 VDD VSS counter
+xcount ck0 smp clr ck0q q0 q1 q2 q3 q4 VDD VSS counter
 xlat0 p0 p4 smp lat0 VDD VSS latch
 xlat1 p1 p5 smp lat1 VDD VSS latch
 xlat2 p2 p6 smp lat2 VDD VSS latch

@@ -74,7 +74,7 @@ C {lab_pin.sym} -180 270 0 0 {name=l39 lab=vng}
 C {lab_pin.sym} -220 300 0 0 {name=l40 lab=enb}
 C {lab_pin.sym} -180 330 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} -180 300 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M11 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M11 l=1u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l44 lab=vpg}
 C {lab_pin.sym} 120 -270 0 0 {name=l45 lab=vbn}
@@ -92,39 +92,39 @@ C {lab_pin.sym} 480 -300 0 0 {name=l52 lab=vpg}
 C {lab_pin.sym} 520 -270 0 0 {name=l53 lab=ibuf}
 C {lab_pin.sym} 520 -300 0 0 {name=l54 lab=VDD}
 T {8 uA to the buffer} 540 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=M14 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 780 -500 0 0 {name=l56 lab=enb}
 C {lab_pin.sym} 820 -470 0 0 {name=l57 lab=vis}
 C {lab_pin.sym} 820 -500 0 0 {name=l58 lab=VDD}
 T {cut in power-down} 840 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -350 0 0 {name=R2 w=1e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -350 0 0 {name=R2 w=4e-6 l=20e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -380 0 0 {name=l59 lab=vis}
 C {lab_pin.sym} 800 -320 0 0 {name=l60 lab=vir}
 T {degeneration} 820 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M15 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M15 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 0 {name=l61 lab=vir}
 C {lab_pin.sym} 780 -200 0 0 {name=l62 lab=vhold}
 C {lab_pin.sym} 820 -170 0 0 {name=l63 lab=vbn}
 C {lab_pin.sym} 820 -200 0 0 {name=l64 lab=VDD}
 T {V->I, gate on the hold node} 840 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M16 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M16 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l65 lab=vbn}
 C {lab_pin.sym} 780 100 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 820 130 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 820 100 0 0 {name=l68 lab=VSS}
-T {1/8 of an NMOS tail} 840 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M17 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {diode of vbn: 1/8 of an NMOS tail's width} 840 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M17 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 0 {name=l69 lab=vbp}
 C {lab_pin.sym} 1080 100 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 1120 130 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1120 100 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M18 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M18 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1080 -200 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} 1120 -170 0 0 {name=l75 lab=vbp}
 C {lab_pin.sym} 1120 -200 0 0 {name=l76 lab=VDD}
-T {PMOS tails 3/4 of NMOS tails} 1140 -190 0 0 0.2 0.2 {}
+T {diode of vbp: 1/6 of a PMOS tail's width} 1140 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 0 {name=l77 lab=vbn}
 C {lab_pin.sym} 1280 100 0 0 {name=l78 lab=enb}
@@ -169,3 +169,11 @@ C {lab_pin.sym} 1880 -200 0 0 {name=l104 lab=pre}
 C {lab_pin.sym} 1920 -170 0 0 {name=l105 lab=vpre}
 C {lab_pin.sym} 1920 -200 0 0 {name=l106 lab=VDD}
 T {park vpre} 1940 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 -700 0 0 {name=C1 model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -730 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 1100 -670 0 1 {name=l108 lab=vbp}
+C {sg13g2_pr/cap_cmim.sym} 1100 400 0 0 {name=C2 model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 370 0 1 {name=l109 lab=vbn}
+C {lab_pin.sym} 1100 430 0 1 {name=l110 lab=VSS}
+T {4 pF each: hold vbp and vbn still when the tails steer at stop and re-arm} 1140 -690 0 0 0.2 0.2 {}
+T {V->I four times the first cut's, so the mirrors with their decaps settle within the 3 ns rest} 840 -160 0 0 0.2 0.2 {}

@@ -57,14 +57,13 @@ C {lab_pin.sym} 860 -50 0 0 {name=l26 sig_type=std_logic lab=clr}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} 600 0 0 0 {name=x10 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 540 -20 0 0 {name=l27 sig_type=std_logic lab=halt}
 C {lab_pin.sym} 540 20 0 0 {name=l28 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 660 0 0 0 {name=l29 sig_type=std_logic lab=run}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 450 100 0 0 {name=x19 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 410 100 0 0 {name=l30 sig_type=std_logic lab=halt}
-C {lab_pin.sym} 490 100 0 0 {name=l31 sig_type=std_logic lab=halt_n}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 600 100 0 0 {name=x11 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 540 80 0 0 {name=l32 sig_type=std_logic lab=halt_n}
-C {lab_pin.sym} 540 120 0 0 {name=l33 sig_type=std_logic lab=en}
-C {lab_pin.sym} 660 100 0 0 {name=l34 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 660 0 0 0 {name=l29 sig_type=std_logic lab=r0}
+C {sg13g2_stdcells/sg13g2_buf_16.sym} 800 50 0 0 {name=x19 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 760 50 0 0 {name=l30 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 840 50 0 0 {name=l31 sig_type=std_logic lab=run}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 800 120 0 0 {name=x11 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 760 120 0 0 {name=l32 sig_type=std_logic lab=r0}
+C {lab_pin.sym} 840 120 0 0 {name=l34 sig_type=std_logic lab=runb}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 600 250 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 560 250 0 0 {name=l35 sig_type=std_logic lab=runb}
 C {lab_pin.sym} 640 250 0 0 {name=l36 sig_type=std_logic lab=halt_d}
@@ -102,7 +101,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -250 0 0 {name=C5 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1400 -280 0 0 {name=l57 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 1400 -220 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {stop lags start by two inverters, about half an LSB} -40 -60 0 0 0.2 0.2 {}
-T {run and runb one gate each from halt, so both tails are cut within an inverter delay} 450 40 0 0 0.2 0.2 {}
+T {run and runb from one gate through x16 drivers: both steer within 50 ps of each other and edges are fast, so the ring does not coast} 450 40 0 0 0.2 0.2 {}
 T {smp follows runb, so the latches sample a frozen ring} 600 200 0 0 0.2 0.2 {}
 T {stage 0 reset off in power-down, where the ring parks low; counter held clear} 700 -320 0 0 0.2 0.2 {}
 T {four-stage tail run lines, about 60 um each} 1200 -320 0 0 0.2 0.2 {}

@@ -20,23 +20,23 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| LSB after calibration | 96 to 104 ps | 100.71 | 116.23 | 70.80 | tdc | missed at ss_cold and ff_hot |
+| LSB after calibration | 96 to 104 ps | 100.01 | 114.62 | 73.52 | tdc | missed at ss_cold and ff_hot |
 | Enable to lock | at most 1000 ns | 881.2 | 881.2 | 881.2 | tdc | met |
-| 10.0 ns interval against 10 ns / LSB | within 1 code | -3.29 | +2.96 | -4.24 | tdc | missed |
-| Worst conversion error, typical corner | at most 1 code | 3.75 | | | tdc | missed |
-| Worst conversion error, every corner | at most 1 code | 3.75 | 3.85 | 6.27 | tdc | missed |
+| 10.0 ns interval against 10 ns / LSB | within 1 code | +0.009 | +1.76 | -1.02 | tdc | missed at ss_cold and ff_hot |
+| Worst conversion error, typical corner | at most 1 code | 0.631 | | | tdc | met |
+| Worst conversion error, every corner | at most 1 code | 0.631 | 2.60 | 8.78 | tdc | missed at ss_cold and ff_hot |
 | LSB drift over a 20 us hold | within 2 % | | | no value | hold | not measured, the resume recalibrates |
-| Power with the ring running | at most 1.2 mW | 0.817 | | | power | met |
-| Power-down current, reference running | at most 200 nA | 86.4 | | | power | met, logic leakage not included |
+| Power with the ring running | at most 1.2 mW | 0.980 | | | power | met |
+| Power-down current, reference running | at most 200 nA | 90.0 | | | power | met, logic leakage not included |
 | Stage hysteresis at the floor current | at most 5 mV | 0.25 | 0.00 | 0.25 | stage | met |
 | Same, worst of 10 mismatch samples | at most 5 mV | 0.25 | | | stage | met |
-| Ring periods within 50 ns of start-up | at least 10 | 51 | none | 85 | startup | missed at ss_cold |
+| Ring periods within 50 ns of start-up | at least 10 | 29 | none | 83 | startup | missed at ss_cold |
 | Pump buffer phase margin, worst of both vhold ends | at least 60 deg | 90.8 | 88.3 | 86.5 | cpbuf | met |
 | DNL, INL, model agreement, logic bench and reset, flow | | | | | | not built |
 
-All figures in the table come from one `.ci/run` in a fresh clone, that is `signoff run signoff/tdc.toml` on the schematic netlists. The fault stage_sizes_exchanged is caught there (no_latch reads 500 mV with the sizes exchanged). Further figures of the same run: the open-loop LSB at the preset is 98.4 ps at tt, 157.5 ps at ss_cold and 66.2 ps at ff_hot, and a straight line through the conversions has an offset of -2.28 codes at tt, +2.46 at ss_cold and -3.81 at ff_hot, with gains of 0.994, 1.003 and 0.994 (tdc). The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns).
+All figures in the table come from one `signoff run signoff/tdc.toml` on the schematic netlists, which ended SIGNOFF OPEN; `.ci/run` runs the same deterministic decks. The fault stage_sizes_exchanged is caught there (no_latch reads 500 to 750 mV with the sizes exchanged). Further figures of the same run: the open-loop LSB at the preset is 100.87 ps at tt, 177.03 ps at ss_cold and 67.16 ps at ff_hot, and a straight line through the conversions has an offset of +0.47 codes at tt, +2.24 at ss_cold and -2.29 at ff_hot, with gains of 0.995, 0.998 and 0.995 (tdc). At ff_hot the three conversions from 6.35 to 6.38 ns read 8 codes low, which the LSB alone does not explain (see the design failures, count snapshot). The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns).
 
-The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. At tt it locks at vhold 773 mV with S = 0.117 %/mV, a start offset of -0.06 LSB over the first ten periods, 6.9 ps of skew between the two outputs of a stage and 1 freeze miss in 8 stops. At ss_cold the LSB is 109.9 ps even at vhold 0 and the ring stalls above 60 % of VDD; at ff_hot it is 72.0 ps at the floor, so 100 ps lies outside the range at both (7 and 4 freeze misses in 8). Every open row and part stands in signoff/pending with its reason.
+The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. At tt it locks at vhold 746 mV with S = 0.144 %/mV, a start offset of +0.085 LSB over the first ten periods, 2.7 ps of skew between the two outputs of a stage and 3 freeze misses in 8 stops, all of them toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 73.6 ps at the floor, so 100 ps lies outside the range at both (8 and 2 freeze misses in 8). Every open row and part stands in signoff/pending with its reason.
 
 ## Ports
 
