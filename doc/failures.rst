@@ -85,5 +85,5 @@ Count snapshot
 
 The figures below come from a scratch copy of the ring deck with 24 conversions 35 ps apart from 5.9 ns, vhold held at 62 % of VDD at tt (the lock point), 0 at ss_cold and VDD at ff_hot, run through `signoff sim` at each corner and not kept in the repository.
 
-- At ff_hot the tdc deck read the conversions from 6.35 to 6.38 ns 8 codes low. The ring then stops at position 6, and the encoder subtracts 8 because the sampled ck0 is still high. The counter clock lags p0 by 282 ps at ff_hot (134 ps in the Schmitt buffer, the rest in the hold latch), and the ring still moves until about the time smp rises, 395 ps after stop, so the held ck0 shows p0 about three positions before the latched one. The encoder's corrections (ck0 high with position 6 or 7, ck0 low with position 0 or 1) hold only while that lag stays under about two positions. At tt the lag is 394 ps and at ss_cold 622 ps, but the ring there stops 45 ps (tt) and 200 ps (ss_cold) before smp.
+- At ff_hot the tdc deck read the conversions from 6.35 to 6.38 ns 8 codes low. The ring then stops at position 6, and the encoder subtracts 8 because the sampled ck0 is still high. The counter clock lags p0 by 282 ps at ff_hot (134 ps in the Schmitt buffer, the rest in the hold latch), and the ring still moves until about the time smp rises, 395 ps after stop, so the held ck0 shows p0 about three positions before the latched one. The encoder's corrections (ck0 high with position 6 or 7, ck0 low with position 0 or 1) hold only while that lag stays under about two positions. At tt the lag is 394 ps and at ss_cold 622 ps, but there the ring stops earlier against smp: the latest p0 edge after stop came 482 ps after stop at tt, with smp at 545 ps, and 665 ps after stop at ss_cold, with smp at 868 ps, and the late ck0 edges are held out of the count and read by the encoder as not yet counted.
 - Closing the hold latch one dlygate4sd3 after smp (440 ps at tt, 600 ps at ss_cold, 366 ps at ff_hot) made every conversion at ff_hot read within 1.3 codes of the interval over a whole period. At tt and ss_cold it let a late ck0 edge through whose carry through four TSPC bits took 800 ps (tt) and 1.32 ns (ss_cold), longer than the time left until done, so the logic read the count mid-ripple, 32 to 64 codes low. That delay was not kept.
