@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Stop can freeze tap 0 at mid-level, so the counter clock does not toggle while the encoder's gate reads ck0 as 1, an 8-code error.
      - blocks function
      - A Schmitt buffer after tap 0 drives both the counter clock and ck0.
-     - tdc deck: five intervals 15 ps apart across the count edge near 6.35 ns
+     - tdc deck: five intervals 3 ps apart across the count edge at the tt lock point, near 6.34 ns
    * - R6
      - With stop falling 1.9 ns after start and start rising again 2.0 ns later, the ring has 0.1 ns to reset, because stop keeps the tails off.
      - design error
@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F1
      - Conversions read 2.03 codes high at tt and 5.22 at ff_hot, because the ring's first periods after release ran fast (790 ps settling to 818 ps at tt) and a short conversion holds that whole gain.
      - blocks function_tt, function, interval_10ns
-     - Tails steer into a dummy branch at stop, vbp and vbn carry 4 pF each from a V->I scaled by four, and run and runb are driven by x16 cells so the ring does not coast. The tdc deck prints the offset and gain of a line through its conversions: 0.47 codes and 0.995 at tt, +2.24 codes at ss_cold and -2.29 codes at ff_hot, where the LSB is out of range (tdc deck, schematic).
+     - Tails steer into a dummy branch at stop, vbp and vbn carry 4 pF each from a V->I scaled by four, and run and runb are driven by x16 cells so the ring does not coast. The tdc deck prints the offset and gain of a line through its conversions: +0.49 codes and 0.995 at tt, +2.25 codes at ss_cold and -0.75 codes at ff_hot, where the LSB is out of range (tdc deck, schematic).
      - ring deck (offset_ps, first_dev_pct), tdc deck (offset_codes, gain), rows function_tt, function, interval_10ns
    * - F2
      - The stage latched at DC at the floor (76 mV at tt, 321 mV at ss_cold), and diode loads on shared tails joined the outputs at stop so the ring did not freeze.
@@ -150,13 +150,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F10
      - A decoupling capacitor that holds a cut tail's kick to 1 mV settles in about 18 ns, far beyond the 2 ns re-arm time.
      - blocks interval_10ns
-     - Tails steer into a dummy branch held near the tail level instead of being cut. Steering alone still let vbp fall 74 mV at stop and stand 48 mV high at the next start (scratch conversion deck at tt), so the V->I and the mirror diodes were scaled by four, which lowers the lines' impedance, and each line carries 4 pF; the 10 ns interval then reads 0.009 codes off at tt.
+     - Tails steer into a dummy branch held near the tail level instead of being cut. Steering alone still let vbp fall 74 mV at stop and stand 48 mV high at the next start (scratch conversion deck at tt), so the V->I and the mirror diodes were scaled by four, which lowers the lines' impedance, and each line carries 4 pF; the 10 ns interval then reads 0.03 codes off at tt (tdc deck).
      - ring deck (offset_ps); tdc deck (offset_codes)
    * - F11
      - A tap frozen at its trip point leaves the counter and ck0 one count apart, 8 codes.
      - blocks function
-     - The Schmitt buffer regenerates tap 0 for both, and a latch transparent only while smp is low passes ck0 to the counter, so a late flip of the Schmitt output after smp reaches neither the count nor the sampled ck0. The tdc deck sweeps five intervals 15 ps apart across the count edge, not yet a few ps apart at the new period.
-     - tdc deck; pending
+     - The Schmitt buffer regenerates tap 0 for both, and a latch transparent only while smp is low passes ck0 to the counter, so a late flip of the Schmitt output after smp reaches neither the count nor the sampled ck0. The held ck0 lags the latched position by two to four positions and never leads it, so the encoder adds 8 when ck0 is low with the ring in positions 0 to 3 and never subtracts; its earlier rule (subtract 8 for ck0 high at positions 6 and 7) read conversions that stop at position 6 8 codes low. The tdc deck steps 3 ps across the count edge at the tt lock point and converts two intervals that stop at position 6 at tt.
+     - tdc deck (rows function_tt, function); logic testbench (encoder cases)
    * - F12
      - With the shorter lock each long run still takes 19 to 33 minutes and CI overruns its 30 minute aim.
      - misses the CI aim

@@ -66,10 +66,10 @@ The notes below come from a scratch deck of gate, ring, counter and latches with
 - The conversions read about 3 codes low at tt because vbp and vbn were kicked when the tails steered at stop and re-armed. vbp fell 74 mV at stop and still stood 48 mV high at the next start, 3 ns later. The first conversion after a long rest read +1.4 codes and the later ones -2.3 to -3.9 codes. Decoupling of 1 pF, 2 pF and 4 pF on each line cut the kick step by step, but with the first cut's V->I current the lines then settled too slowly within the 3 ns rest. The V->I, its degeneration, its power-down switch, the floor leg and the mirror diodes were scaled by four, so the diodes keep their ratio to the tails, and each line carries 4 pF of cap_cmim.
 - run fell over about 600 ps because one nor2_2 drove the steering gates of all four stages (about 0.3 pF), so the ring coasted almost a full period after stop. run and runb now come from one nor2_2 through a buf_16 and an inv_16.
 - A tap that freezes near its trip point let the Schmitt output flip up to 1 ns after smp. The ripple counter then settled after done, and the 10 ns conversions read 16 to 32 codes low. A sg13g2_dllrq_1 latch, transparent while smp is low, now passes the counter clock, so count, ck0 and the phase latches are one snapshot. The ring deck still reports such late toggles of the raw ck0 as freeze misses (3 of 8 stops at tt).
-- With these three changes the tdc deck at tt (`signoff sim signoff/tdc.toml tdc --corner tt`, schematic netlists) locks at 100.01 ps in 881.2 ns and converts every interval within 0.631 codes; the 10 ns interval reads 0.009 codes off, and the line through the conversions has an offset of 0.466 codes and a gain of 0.995. The ring draws 0.980 mW while running (power deck at tt), up from 0.817 mW.
+- With these three changes, and with the encoder and conversion set of that step, the tdc deck at tt (`signoff sim signoff/tdc.toml tdc --corner tt`, schematic netlists) locks at 100.01 ps in 881.2 ns and converts every interval within 0.631 codes; the 10 ns interval reads 0.009 codes off, and the line through the conversions has an offset of 0.466 codes and a gain of 0.995. The ring draws 0.980 mW while running (power deck at tt), up from 0.817 mW.
 - The kit's models give a wide single finger a very different current from narrow fingers at minimum length (scratch operating-point decks of one tail and its mirror diode at each corner). A PMOS of 24 um in one finger carries 1.5 times the current of a 4 um one at tt and 0.5 times at ss, where 6 times is expected; an NMOS of 16 um in one finger carries 14 to 19 times that of a 2 um one, where 8 times is expected. This sets much of the corner spread of the floor and the top. With fingered tails (4 um P, 2 um N fingers) and one-finger mirror diodes at L 0.13 um, the scratch ring deck (ring, bias, gate and eight latches) brought 100 ps inside the range at tt (64.7 to 313 ps) and at ff_hot (45.7 to 119 ps) and reached 103.6 ps at the top at ss_cold, but the stage latched again (18.5 mV at tt, 209 mV at ss_cold, stage deck). A PMOS tail of one 4 um finger removed the latch (0.25 mV at tt and ff_hot, 0 at ss_cold) but slowed the ring (178 ps at the top at ss_cold, 145 ps with three times the V->I current, where 47.5 mV of hysteresis came back). The hysteresis follows the ratio of the PMOS to the NMOS tail current, and about 1/8 or less is needed at ss_cold. The fingered stage was not kept.
 - Fingered tails with the 4 pF decoupling and the floor leg at 3 um did not start in the startup deck at any corner: at that low floor current the bias lines with their decoupling charged too slowly.
-- An ss_cold tdc run of an earlier state of these changes stopped at 43 ns with a timestep too small, and its cause was not found. With the changes as committed the ss_cold run completes (`signoff sim signoff/tdc.toml tdc --corner ss_cold`: LSB 114.62 ps, preset 177.03 ps, lock 881.24 ns, worst error 2.6 codes, 10 ns interval +1.76 codes, offset of the line +2.24 codes, gain 0.998), and so does ff_hot (`--corner ff_hot`: LSB 73.52 ps, preset 67.16 ps, worst error 8.78 codes, 10 ns interval -1.02 codes, offset -2.29 codes, gain 0.995). Both LSBs stay outside 96 to 104 ps, because 800 ps still lies outside the stage's range at those corners.
+- An ss_cold tdc run of an earlier state of these changes stopped at 43 ns with a timestep too small, and its cause was not found. With the changes, and the encoder and conversion set of that step, the ss_cold run completes (`signoff sim signoff/tdc.toml tdc --corner ss_cold`: LSB 114.62 ps, preset 177.03 ps, lock 881.24 ns, worst error 2.6 codes, 10 ns interval +1.76 codes, offset of the line +2.24 codes, gain 0.998), and so does ff_hot (`--corner ff_hot`: LSB 73.52 ps, preset 67.16 ps, worst error 8.78 codes, 10 ns interval -1.02 codes, offset -2.29 codes, gain 0.995). Both LSBs stay outside 96 to 104 ps, because 800 ps still lies outside the stage's range at those corners.
 
 Floor current
 -------------
@@ -83,7 +83,9 @@ The figures below come from scratch copies of the startup deck, with the ring re
 Count snapshot
 --------------
 
-The figures below come from a scratch copy of the ring deck with 24 conversions 35 ps apart from 5.9 ns, vhold held at 62 % of VDD at tt (the lock point), 0 at ss_cold and VDD at ff_hot, run through `signoff sim` at each corner and not kept in the repository.
+The figures below come from a scratch copy of the ring deck (ring, bias, gate, counter and latches with their top-level loads) with 24 conversions 35 ps apart from 5.9 ns, vhold held at 62 % of VDD at tt (the lock point), 0 at ss_cold and VDD at ff_hot, run through `signoff sim` at each corner and not kept in the repository. Each conversion's code is formed from the count, ck0 and the latches as the encoder forms it.
 
-- At ff_hot the tdc deck read the conversions from 6.35 to 6.38 ns 8 codes low. The ring then stops at position 6, and the encoder subtracts 8 because the sampled ck0 is still high. The counter clock lags p0 by 282 ps at ff_hot (134 ps in the Schmitt buffer, the rest in the hold latch), and the ring still moves until about the time smp rises, 395 ps after stop, so the held ck0 shows p0 about three positions before the latched one. The encoder's corrections (ck0 high with position 6 or 7, ck0 low with position 0 or 1) hold only while that lag stays under about two positions. At tt the lag is 394 ps and at ss_cold 622 ps, but there the ring stops earlier against smp: the latest p0 edge after stop came 482 ps after stop at tt, with smp at 545 ps, and 665 ps after stop at ss_cold, with smp at 868 ps, and the late ck0 edges are held out of the count and read by the encoder as not yet counted.
-- Closing the hold latch one dlygate4sd3 after smp (440 ps at tt, 600 ps at ss_cold, 366 ps at ff_hot) made every conversion at ff_hot read within 1.3 codes of the interval over a whole period. At tt and ss_cold it let a late ck0 edge through whose carry through four TSPC bits took 800 ps (tt) and 1.32 ns (ss_cold), longer than the time left until done, so the logic read the count mid-ripple, 32 to 64 codes low. That delay was not kept.
+- At ff_hot the tdc deck read the conversions from 6.35 to 6.38 ns 8 codes low. The ring then stops at position 6 and the encoder subtracts 8 because the sampled ck0 is still high. The sampled ck0 and the counter's clock lag tap 0 by 394 ps at tt, 622 ps at ss_cold and 282 ps at ff_hot (182, 283 and 134 ps of it in the Schmitt buffer, the rest in the hold latch), while the ring still moves for 480 ps (tt) to 665 ps (ss_cold) after stop, close to when smp rises (545 and 868 ps). So the held ck0 and the count show tap 0 two to four positions before the latched position, and the encoder's corrections (ck0 high with position 6 or 7, ck0 low with position 0 or 1) hold only for a lag under about two positions. The scratch deck shows the same miss at every corner: with the hold at smp, conversions that stop at position 6 read 8 codes low at tt (6.151 and 6.190 ns) and at ss_cold, and the tdc deck's set had no such conversion at tt. It now converts 6.17 and 6.20 ns for this case.
+- Closing the hold one dlygate4sd3 after smp (440 ps at tt, 585 ps at ss_cold, 366 ps at ff_hot) let the held ck0 and the count show the frozen ring: every conversion over a whole period read within 1.3 codes of the interval at ff_hot, and the position-6 misses went at tt and ss_cold. But the last ck0 edge then reaches the counter up to 1 ns after stop, and a carry through four TSPC bits takes 800 ps at tt and 1.32 ns at ss_cold, so the logic read the count mid-ripple at done, 32 to 64 codes low.
+- Clocking the counter through a gate (nor2b) instead of through the latch saved 210 to 370 ps, and done one dlygate4sd3 later (1.95 ns after stop at tt, 2.59 ns at ss_cold) let every carry from 7 to 8 settle. Done a further dlygate4sd1 later still left the carry from 15 to 16, through five bits, unsettled at ss_cold (three conversions near 13.55 ns read 0), and one conversion at tt read 8 low at the 15 to 16 edge. Done cannot move much later, since start falls 3 ns after stop in the decks and clears the counter. None of these was kept, and the count snapshot stays as it was: a later hold would need a counter whose carries settle well within done at every corner.
+- The encoder was changed instead. The held ck0 lags the latched position by up to four positions and never leads it, since it lags tap 0 through the Schmitt buffer and the hold latch, so ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap; the encoder now adds 8 there and never subtracts. Applied to the scratch deck's conversions with the hold at smp, every conversion over a whole period reads within 0.7 codes of the fitted line at tt, ss_cold and ff_hot. The tdc deck at tt (`signoff sim signoff/tdc.toml tdc --corner tt`, schematic netlists) then reads 6.17 and 6.20 ns 0.28 and 0.02 codes off, where the earlier rule read them 7.72 and 8.02 codes low, and the 3 ps steps across the count edge (6.336 to 6.348 ns) within 0.56 codes; the worst error is 0.626 codes.

@@ -269,10 +269,14 @@ module tdc_ctrl (
   assign pos = position(lat_cap);
 
   // Tap 0 advances the counter on the wrap from position 7 to 0, and ck0 is high for positions 0 to 3.
+  // The counter and the sampled ck0 share one held clock, which shows tap 0 up to four positions before the
+  // latched position and never after it: it lags tap 0 through the Schmitt buffer and the hold latch, and
+  // the buffer's feedback sets its rising trip above the mid-rail crossing at which the latches decide. So
+  // ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap, and ck0
+  // high, or a position of 4 to 7, means it has.
   always_comb begin
     value = {1'b0, ext_cap, cnt_cap, pos} + 11'd8;
-    if (ck0_cap && pos >= 3'd6)       value = value - 11'd8;
-    else if (!ck0_cap && pos <= 3'd1) value = value + 11'd8;
+    if (!ck0_cap && pos <= 3'd3) value = value + 11'd8;
   end
 
   assign ovf  = value >= 11'd264 || ext_cap != 2'd0;

@@ -8,11 +8,15 @@ set rearm 3e-9
 
 # Groups of conversions: the first start in s, then intervals in ns. An entry
 # "T last" lets stop fall 1.9 ns after start falls, with the next start
-# exactly 2.0 ns after both are low.
+# exactly 2.0 ns after both are low. The tdc set steps 3 ps across the count
+# edge at the tt lock point (code 63 to 64, between 6.335 and 6.35 ns), and
+# 6.17 and 6.20 ns stop the ring at position 6 at tt, where the sampled ck0
+# can lag the latched position by more than the encoder's corrections cover.
 set groups(tdc) {
     {1200e-9 {
         2.574 3.611 4.948 1.237
-        6.32 6.335 6.35 6.365 6.38
+        6.336 6.339 6.342 6.345 6.348
+        6.17 6.20
         10.0 10.0 {13.72 last} 0.35
     }}
 }

@@ -101,7 +101,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -250 0 0 {name=C5 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1400 -280 0 0 {name=l57 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 1400 -220 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {stop lags start by two inverters, about half an LSB} -40 -60 0 0 0.2 0.2 {}
-T {run and runb from one gate through x16 drivers: both steer within 50 ps of each other and edges are fast, so the ring does not coast} 450 40 0 0 0.2 0.2 {}
+T {run and runb from one gate through x16 drivers, so the steering lines of all four stages switch in one fast edge} 450 40 0 0 0.2 0.2 {}
 T {smp follows runb, so the latches sample a frozen ring} 600 200 0 0 0.2 0.2 {}
 T {stage 0 reset off in power-down, where the ring parks low; counter held clear} 700 -320 0 0 0.2 0.2 {}
 T {four-stage tail run lines, about 60 um each} 1200 -320 0 0 0.2 0.2 {}

@@ -68,8 +68,7 @@ module tdc_ctrl_tb;
   function automatic int expected_code(input int count, input int pos, input bit tap);
     int value;
     value = 8 * count + pos;
-    if (tap && pos >= 6) value -= 8;
-    else if (!tap && pos <= 1) value += 8;
+    if (!tap && pos <= 3) value += 8;
     if (value < 0) return 0;
     if (value > 255) return 255;
     return value;
@@ -457,7 +456,7 @@ module tdc_ctrl_tb;
               $sformatf("position %0d ck0 %0d: code %0d, expected %0d", pos, tap, code, expected));
       end
     strobe(5'd0, pattern(7), 1'b1);
-    check(code == 8'd0 && !ovf, $sformatf("negative corrected value gives 0: %0d", code));
+    check(code == 8'd7 && !ovf, $sformatf("count 0 position 7 ck0 high takes no correction, 7: %0d", code));
     strobe(5'd0, pattern(0), 1'b0);
     check(code == 8'd8 && !ovf, $sformatf("count 0 position 0 ck0 low gives 8: %0d", code));
     strobe(5'd31, pattern(7), 1'b0);

@@ -20,11 +20,11 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| LSB after calibration | 96 to 104 ps | 100.01 | 114.62 | 73.52 | tdc | missed at ss_cold and ff_hot |
+| LSB after calibration | 96 to 104 ps | 99.97 | 114.62 | 73.52 | tdc | missed at ss_cold and ff_hot |
 | Enable to lock | at most 1000 ns | 881.2 | 881.2 | 881.2 | tdc | met |
-| 10.0 ns interval against 10 ns / LSB | within 1 code | +0.009 | +1.76 | -1.02 | tdc | missed at ss_cold and ff_hot |
-| Worst conversion error, typical corner | at most 1 code | 0.631 | | | tdc | met |
-| Worst conversion error, every corner | at most 1 code | 0.631 | 2.60 | 8.78 | tdc | missed at ss_cold and ff_hot |
+| 10.0 ns interval against 10 ns / LSB | within 1 code | -0.03 | +1.76 | -1.03 | tdc | missed at ss_cold and ff_hot |
+| Worst conversion error, typical corner | at most 1 code | 0.626 | | | tdc | met |
+| Worst conversion error, every corner | at most 1 code | 0.626 | 2.67 | 1.31 | tdc | missed at ss_cold and ff_hot |
 | LSB drift over a 20 us hold | within 2 % | | | no value | hold | not measured, the resume recalibrates |
 | Power with the ring running | at most 1.2 mW | 0.980 | | | power | met |
 | Power-down current, reference running | at most 200 nA | 90.0 | | | power | met, logic leakage not included |
@@ -34,7 +34,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 | Pump buffer phase margin, worst of both vhold ends | at least 60 deg | 90.8 | 88.3 | 86.5 | cpbuf | met |
 | DNL, INL, model agreement, logic bench and reset, flow | | | | | | not built |
 
-All figures in the table come from one `signoff run signoff/tdc.toml` on the schematic netlists, which ended SIGNOFF OPEN; `.ci/run` runs the same deterministic decks. The fault stage_sizes_exchanged is caught there (no_latch reads 500 to 750 mV with the sizes exchanged). Further figures of the same run: the open-loop LSB at the preset is 100.87 ps at tt, 177.03 ps at ss_cold and 67.16 ps at ff_hot, and a straight line through the conversions has an offset of +0.47 codes at tt, +2.24 at ss_cold and -2.29 at ff_hot, with gains of 0.995, 0.998 and 0.995 (tdc). At ff_hot the three conversions from 6.35 to 6.38 ns read 8 codes low, which the LSB alone does not explain (see the design failures, count snapshot). The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns).
+The tdc rows come from `signoff sim signoff/tdc.toml tdc --corner CORNER` on the final netlists and logic; the other rows come from one `signoff run signoff/tdc.toml` of the same circuit before the encoder's correction and the tdc deck's conversion set last changed, which ended SIGNOFF OPEN and whose other decks neither change touches. `.ci/run` runs all of them again. The fault stage_sizes_exchanged is caught there (no_latch reads 500 to 750 mV with the sizes exchanged). Further figures of the tdc runs: the open-loop LSB at the preset is 100.87 ps at tt, 177.03 ps at ss_cold and 67.16 ps at ff_hot, and a straight line through the conversions has an offset of +0.49 codes at tt, +2.25 at ss_cold and -0.75 at ff_hot, with gains of 0.995, 0.998 and 0.999. The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns).
 
 The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. At tt it locks at vhold 746 mV with S = 0.144 %/mV, a start offset of +0.085 LSB over the first ten periods, 2.7 ps of skew between the two outputs of a stage and 3 freeze misses in 8 stops, all of them toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 73.6 ps at the floor, so 100 ps lies outside the range at both (8 and 2 freeze misses in 8). Every open row and part stands in signoff/pending with its reason.
 
@@ -47,7 +47,7 @@ The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the s
 | en | in | 1 runs the converter, 0 powers it down with the control voltage held |
 | cal | in | sampled at en rising: 1 calibrates from the preset, 0 resumes on the held voltage after a check |
 | start, stop | in | rising edges bound the interval |
-| code[7:0] | out | round(T / LSB), valid from 2 ns after stop until the next conversion's capture |
+| code[7:0] | out | round(T / LSB), valid from the capture strobe, 1.6 ns after stop at tt and 2.14 ns at ss_cold (scratch copy of the ring deck, see the design failures, count snapshot), until the next conversion's capture |
 | ovf | out | the interval passed full scale (count reached 32) |
 | ready | out | loop open and LSB locked, conversions allowed |
 
@@ -58,7 +58,7 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 - With start and stop low the gate resets stage 0 differentially with the tails on, so the ring rests at position 0, and the counter is cleared.
 - Each stage output has its own PMOS and NMOS tail, shared by the delay inverter and the pair half that drive that output, and a diode load that conducts only while the stage input is switching. The pair then only redistributes a current that the tail fixes, so the stage shows no DC hysteresis, and no node joins the two outputs when the tails are steered away.
 - Start rising releases the ring. Each rising edge of phase 0, after a Schmitt buffer, advances the counter. Stop rising steers the tail currents into dummy branches held near the tail level and freezes the ring, the latches sample 100 ps later, and the logic captures count, ck0 and latch bits into static registers about 1.6 ns after stop.
-- The encoder takes the position from the latches and uses ck0 to correct the count where the latches and the counter disagree next to the phase-0 edge.
+- A latch, transparent until smp, passes the Schmitt output to the counter and to the sampled ck0, so a tap frozen near its trip point cannot move the count after the capture. The encoder takes the position from the latches. The held ck0 lags the latched position by up to four positions, and never leads it, so ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap, and the encoder adds 8 there.
 - The calibration presets vhold from a replica of the V->I and runs nine steps of one 51.2 ns measurement and one pump pulse, of 16, 8, 4, 2, 2, 1, 1/2 and 1/2 reference cycles and a last 1/2 at half current. The repeated steps take out the error that an up/down mismatch leaves. Lock takes 138 reference cycles (883 ns).
 - With cal low at en rising, the logic makes one measurement on the held voltage and asserts ready only for a count of 62 to 65, and otherwise runs the full calibration.
 
