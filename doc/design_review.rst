@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F6
      - Long runs took 22 to 38 minutes of CPU and CI 39 minutes on 8 cores.
      - misses the CI aim
-     - Runs are timed and recorded. The conversion set and the lock are not cut yet.
+     - Runs are timed and recorded. In the last `.ci/run` the five long runs took 13.0 to 24.2 minutes, 92.9 in all, and CI 1480 s on 8 cores, within its aim; the tdc and hold runs at ff_hot stay above 20 minutes. The conversion set and the lock are not cut.
      - README run times; pending (cpu_time)
    * - F7
      - The fault stage_sizes_exchanged could not turn no_latch from pass to fail while no_latch already failed.
@@ -160,5 +160,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F12
      - With the shorter lock each long run still takes 19 to 33 minutes and CI overruns its 30 minute aim.
      - misses the CI aim
-     - The slowest corner is timed and recorded against the aim.
+     - The slowest corner is timed and recorded against the aim: tdc at ff_hot, 24.2 minutes in the last `.ci/run`.
      - README run times; pending (cpu_time)

@@ -34,7 +34,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 | Pump buffer phase margin, worst of both vhold ends | at least 60 deg | 90.8 | 88.3 | 86.5 | cpbuf | met |
 | DNL, INL, model agreement, logic bench and reset, flow | | | | | | not built |
 
-The tdc rows come from `signoff sim signoff/tdc.toml tdc --corner CORNER` on the final netlists and logic; the other rows come from one `signoff run signoff/tdc.toml` of the same circuit before the encoder's correction and the tdc deck's conversion set last changed, which ended SIGNOFF OPEN and whose other decks neither change touches. `.ci/run` runs all of them again. The fault stage_sizes_exchanged is caught there (no_latch reads 500 to 750 mV with the sizes exchanged). Further figures of the tdc runs: the open-loop LSB at the preset is 100.87 ps at tt, 177.03 ps at ss_cold and 67.16 ps at ff_hot, and a straight line through the conversions has an offset of +0.49 codes at tt, +2.25 at ss_cold and -0.75 at ff_hot, with gains of 0.995, 0.998 and 0.999. The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns).
+All figures in the table come from the last `.ci/run` in a fresh clone, that is `signoff run signoff/tdc.toml` on the schematic netlists, which ended SIGNOFF OPEN; `signoff sim signoff/tdc.toml tdc --corner CORNER` gives the same tdc figures. The fault stage_sizes_exchanged is caught there (no_latch reads 500 to 750 mV with the sizes exchanged). Further figures of the same run: the open-loop LSB at the preset is 100.87 ps at tt, 177.03 ps at ss_cold and 67.16 ps at ff_hot, and a straight line through the conversions has an offset of +0.49 codes at tt, +2.25 at ss_cold and -0.75 at ff_hot, with gains of 0.995, 0.998 and 0.999. The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns).
 
 The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. At tt it locks at vhold 746 mV with S = 0.144 %/mV, a start offset of +0.085 LSB over the first ten periods, 2.7 ps of skew between the two outputs of a stage and 3 freeze misses in 8 stops, all of them toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 73.6 ps at the floor, so 100 ps lies outside the range at both (8 and 2 freeze misses in 8). Every open row and part stands in signoff/pending with its reason.
 
@@ -86,4 +86,4 @@ It also needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, tclsh 
 
 ## Run times
 
-`.ci/run` in a fresh clone on this 8-core machine took 2908 s of wall time (48 min, 2832 s of it in `signoff run`), above the 30-minute aim, and ended SIGNOFF OPEN with 850 project tests passed and none failed. An earlier run of the same design spent 2675 s in `signoff run` and ended SIGNOFF FAIL only because the hold row was not yet listed as open. The long transistor runs of that CI run, one thread each and started together, took 23.7 min (tdc at ss_cold), 28.9 min (power at tt), 31.8 min (tdc at tt), 40.8 min (tdc at ff_hot) and 44.5 min (hold at ff_hot), 170 min in all, every one above the 20-minute target. The redrawn stage has 34 devices against the first cut's 14.
+`.ci/run` in a fresh clone on this 8-core machine took 1480 s of wall time (24.7 min, within the 30-minute aim) and ended SIGNOFF OPEN with 850 project tests passed and none failed; `signoff run` spent 1450 s on its rows. The long transistor runs of that CI run, one thread each and started together, took 13.0 min (tdc at ss_cold), 14.6 min (power at tt), 17.4 min (tdc at tt), 23.7 min (hold at ff_hot) and 24.2 min (tdc at ff_hot), 92.9 min in all; the tdc at ff_hot and the hold at ff_hot are above the 20-minute target. On a 2-core machine those runs alone would take about 47 minutes of wall time, which is an estimate, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
