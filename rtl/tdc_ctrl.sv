@@ -264,7 +264,7 @@ module tdc_ctrl (
   endfunction
 
   logic [2:0]  pos;
-  logic [10:0] value;  // 8 x count + pos + 8, offset so that it never goes negative
+  logic [10:0] value;  // 8 x count + pos + 8; the correction only adds, so value is at least 8
 
   assign pos = position(lat_cap);
 
@@ -280,6 +280,6 @@ module tdc_ctrl (
   end
 
   assign ovf  = value >= 11'd264 || ext_cap != 2'd0;
-  assign code = value < 11'd8 ? 8'd0 : ovf ? 8'd255 : 8'(value - 11'd8);
+  assign code = ovf ? 8'd255 : 8'(value - 11'd8);
 
 endmodule

@@ -102,7 +102,7 @@ C {lab_pin.sym} 1400 -280 0 0 {name=l57 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 1400 -220 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {stop lags start by two inverters, about half an LSB} -40 -60 0 0 0.2 0.2 {}
 T {run and runb from one gate through x16 drivers, so the steering lines of all four stages switch in one fast edge} 450 40 0 0 0.2 0.2 {}
-T {smp follows runb, so the latches sample a frozen ring} 600 200 0 0 0.2 0.2 {}
+T {smp follows runb; at ff_hot the ring still moves until about smp, so the encoder allows for a held ck0 up to four positions behind} 600 200 0 0 0.2 0.2 {}
 T {stage 0 reset off in power-down, where the ring parks low; counter held clear} 700 -320 0 0 0.2 0.2 {}
 T {four-stage tail run lines, about 60 um each} 1200 -320 0 0 0.2 0.2 {}
 T {smp runs to eight latches} 1380 -200 0 0 0.2 0.2 {}

@@ -69,7 +69,6 @@ module tdc_ctrl_tb;
     int value;
     value = 8 * count + pos;
     if (!tap && pos <= 3) value += 8;
-    if (value < 0) return 0;
     if (value > 255) return 255;
     return value;
   endfunction
