@@ -7,7 +7,7 @@ CONFIG   := signoff/tdc.toml
 export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
-.PHONY: all build netlists cosim stimulus tdc test unit signoff pending clean
+.PHONY: all build netlists cosim stimulus tdc test unit signoff pending clean pump-mismatch pump-up pump-down
 all: build tdc
 
 build: netlists cosim stimulus
@@ -42,6 +42,25 @@ stimulus: $(STIMULUS)
 # RUNS
 tdc: build
 	signoff sim $(CONFIG) tdc --corner tt
+
+# PUMP MISMATCH
+# Copies of the pump with its up sources (M44, M45) or its down sinks (M40 to M43) 10 % wide, each
+# converted at tt outside CI; `make -j2 pump-mismatch` runs both at once.
+build/pump_up/cp.spice: build/netlist/cp.spice
+	@mkdir -p $(@D)
+	sed -E '/^XM4[45] /s/w=48u/w=52.8u/' $< >$@
+	test $$(grep -c 'w=52.8u' $@) -eq 2
+
+build/pump_down/cp.spice: build/netlist/cp.spice
+	@mkdir -p $(@D)
+	sed -E -e '/^XM4[02] /s/w=64u/w=70.4u/' -e '/^XM4[13] /s/w=8u/w=8.8u/' $< >$@
+	test $$(grep -c 'w=70.4u\|w=8.8u' $@) -eq 4
+
+pump-up pump-down: pump-%: build build/pump_%/cp.spice
+	signoff sim $(CONFIG) tdc --corner tt -D pump=pump_$* --out build/signoff/pump_$* >build/pump_$*/tdc.log 2>&1
+	grep -E '^tdc tt:|^row ' build/pump_$*/tdc.log
+
+pump-mismatch: pump-up pump-down
 
 unit:
 	@mkdir -p build/tests

@@ -1,13 +1,13 @@
 hold: lock, LSB, 20 us power-down at ff_hot with the reference stopped, warm resume, LSB
 .param vdd=1.2
-.param t_en=150n t_down=1300n t_up=21300n t_cal_off=5u ref_cycles=200 ref_restart=21250n
+.param t_en=150n t_down=1100n t_up=21100n t_cal_off=5u ref_cycles=170 ref_restart=21050n
 
 .include ../build/stimulus/hold.spice
 .include harness.spice
 .include ../spice/top.spice
 
 .save v(start) v(stop) v(code) v(ready) v(en) v(xtdc.pre) v(xtdc.up) v(xtdc.dn) v(xtdc.p0) v(xtdc.vhold)
-.tran 50p 21540n 0 2n
+.tran 50p 21340n 0 2n
 
 .control
 run

@@ -29,8 +29,8 @@ module tdc_ctrl (
     IDLE, WAKE, PRESET, ARM, RUN, READ, PULSE, OPEN, LOCKED
   } state_t;
 
-  localparam logic [3:0] LAST_STEP   = 4'd8;
-  localparam logic [3:0] FIRST_HALF  = 4'd6;  // steps from here pulse for the high phase of ref_clk
+  localparam logic [3:0] LAST_STEP   = 4'd7;
+  localparam logic [3:0] FIRST_HALF  = 4'd5;  // steps from here pulse for the high phase of ref_clk
   localparam logic [6:0] TARGET      = 7'd64;
   localparam logic [6:0] WINDOW_LOW  = 7'd62;
   localparam logic [6:0] WINDOW_HIGH = 7'd65;
@@ -66,10 +66,9 @@ module tdc_ctrl (
   // PULSE WIDTHS
   function automatic logic [3:0] last_slot(input logic [3:0] step);
     case (step)
-      4'd0:       return 4'd15;
-      4'd1:       return 4'd7;
-      4'd2:       return 4'd3;
-      4'd3, 4'd4: return 4'd1;
+      4'd0:       return 4'd7;
+      4'd1:       return 4'd3;
+      4'd2, 4'd3: return 4'd1;
       default:    return 4'd0;
     endcase
   endfunction

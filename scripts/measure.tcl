@@ -532,6 +532,56 @@ proc measure::stage_skew {table from to} {
     return $worst
 }
 
+# Mean time from each ring node's mid-supply crossing to the next node's, in
+# phase order p0 to p7 and back to p0, for crossings of both directions
+# between two times. Each interval is one stage's delay for one edge, so the
+# eight intervals show the spread of the stage delays.
+proc measure::tap_intervals {table from to} {
+    variable vdd
+    set times [column $table time]
+    set half [expr {$vdd / 2}]
+    set nodes {on3 op0 op1 op2 op3 on0 on1 on2}
+    set edges {}
+    foreach node $nodes {
+        set values [column $table $node]
+        lappend edges [lsort -real [concat [crossings $times $values $half rise] [crossings $times $values $half fall]]]
+    }
+    set means {}
+    foreach k {0 1 2 3 4 5 6 7} {
+        set node [lindex $nodes $k]
+        set next [lindex $edges [expr {($k + 1) % 8}]]
+        set sum 0.0
+        set count 0
+        foreach edge [within [lindex $edges $k] $from $to] {
+            foreach later $next {
+                if {$later > $edge} {
+                    set sum [expr {$sum + $later - $edge}]
+                    incr count
+                    break
+                }
+            }
+        }
+        if {$count < 2} {
+            error "[lindex $nodes [expr {($k + 1) % 8}]] follows $node fewer than twice between $from and $to s"
+        }
+        lappend means [expr {$sum / $count}]
+    }
+    return $means
+}
+
+# Relative spread of intervals: standard deviation over the mean in %, and the
+# largest deviation from the mean in units of the mean.
+proc measure::spread {intervals} {
+    set mean [expr {double([tcl::mathop::+ {*}$intervals]) / [llength $intervals]}]
+    set square 0.0
+    set largest 0.0
+    foreach interval $intervals {
+        set square [expr {$square + ($interval - $mean) ** 2}]
+        set largest [expr {max($largest, abs($interval / $mean - 1.0))}]
+    }
+    return [list [expr {100 * sqrt($square / ([llength $intervals] - 1)) / $mean}] $largest]
+}
+
 # Latch outputs at a time as a list of bits, lat0 first, x where undecided.
 proc measure::latch_bits {table when} {
     variable vdd
@@ -729,6 +779,13 @@ proc measure::ring {path} {
     lappend lines "second_dev_pct = [fixed $second 3]"
     lappend lines "drift_pct = [fixed $drift 3]"
     lappend lines "skew_ps = [fixed [expr {abs($skew) * 1e12}] 2]"
+    set intervals [tap_intervals $table [lindex $edges 10] [lindex $edges end]]
+    foreach interval $intervals k {0 1 2 3 4 5 6 7} {
+        lappend lines "tap${k}_ps = [fixed [expr {$interval * 1e12}] 2]"
+    }
+    lassign [spread $intervals] sigma largest
+    lappend lines "tap_sigma_pct = [fixed $sigma 3]"
+    lappend lines "tap_step_max_lsb = [fixed $largest 4]"
 
     # freeze
     set freezes [freezes $table $end]

@@ -13,15 +13,15 @@ set rearm 3e-9
 # 6.17 and 6.20 ns stop the ring at position 6 at tt, where the sampled ck0
 # can lag the latched position by more than the encoder's corrections cover.
 set groups(tdc) {
-    {1200e-9 {
+    {1000e-9 {
         2.574 3.611 4.948 1.237
         6.336 6.339 6.342 6.345 6.348
         6.17 6.20
         10.0 10.0 {13.72 last} 0.35
     }}
 }
-set groups(hold) {{1200e-9 {12.0}} {21500e-9 {12.0}}}
-set groups(power) {{1200e-9 {24.0}}}
+set groups(hold) {{1000e-9 {12.0}} {21300e-9 {12.0}}}
+set groups(power) {{1000e-9 {24.0}}}
 
 proc point {time level} {
     return [format "%.4fn %s" [expr {$time * 1e9}] $level]

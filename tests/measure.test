@@ -646,7 +646,7 @@ proc ring_tables {folder {lockHold 0.51} {minusHold 0.47} {stalls {}}} {
 
 test ring-figures {figures of a known ring run} -body {
     split [measure::ring [ring_tables [scratch ring]]] \n
-} -result {{lsb_top_ps = 80.000} {lsb_15pct_ps = 87.500} {lsb_30pct_ps = 95.000} {lsb_45pct_ps = 102.500} {lsb_60pct_ps = 110.000} {lsb_75pct_ps = 117.500} {lsb_90pct_ps = 125.000} {lsb_floor_ps = 130.000} {stalled_points = 0} {vhold_sweep_mv = 480.00} {vhold_lock_mv = 510.00} {lock_in_range = 1} {slope_pct_per_mv = 0.0508} {lsb_lock_ps = 100.000} {offset_ps = 185.00} {offset_lsb = 1.850} {first_dev_pct = -12.500} {second_dev_pct = -6.250} {drift_pct = 0.000} {skew_ps = 25.00} {stop at 19.0250 ns: position 3 then 3, ck0 crossings 0, p0 crossings before smp 2} {stop at 30.1250 ns: position 3 then 4, ck0 crossings 0, p0 crossings before smp 2, missed} {freeze_misses = 1} {freeze_stops = 2} {freeze_phases = 1} {idle_stops = 0}}
+} -result {{lsb_top_ps = 80.000} {lsb_15pct_ps = 87.500} {lsb_30pct_ps = 95.000} {lsb_45pct_ps = 102.500} {lsb_60pct_ps = 110.000} {lsb_75pct_ps = 117.500} {lsb_90pct_ps = 125.000} {lsb_floor_ps = 130.000} {stalled_points = 0} {vhold_sweep_mv = 480.00} {vhold_lock_mv = 510.00} {lock_in_range = 1} {slope_pct_per_mv = 0.0508} {lsb_lock_ps = 100.000} {offset_ps = 185.00} {offset_lsb = 1.850} {first_dev_pct = -12.500} {second_dev_pct = -6.250} {drift_pct = 0.000} {skew_ps = 25.00} {tap0_ps = 100.00} {tap1_ps = 100.00} {tap2_ps = 100.00} {tap3_ps = 100.00} {tap4_ps = 100.00} {tap5_ps = 106.00} {tap6_ps = 81.50} {tap7_ps = 112.50} {tap_sigma_pct = 8.738} {tap_step_max_lsb = 0.1850} {stop at 19.0250 ns: position 3 then 3, ck0 crossings 0, p0 crossings before smp 2} {stop at 30.1250 ns: position 3 then 4, ck0 crossings 0, p0 crossings before smp 2, missed} {freeze_misses = 1} {freeze_stops = 2} {freeze_phases = 1} {idle_stops = 0}}
 
 test ring-stalled-points {stalled sweep points print no LSB, are counted, and leave the lock to the rest} -body {
     set lines [split [measure::ring [ring_tables [scratch ring] 0.51 0.47 {60 75 90 100}]] \n]
@@ -676,6 +676,50 @@ test ring-lock-elsewhere {a lock run away from the lock point fails} -body {
 test ring-slope-elsewhere {a slope run away from the sweep's lock point fails} -body {
     measure::ring [ring_tables [scratch ring] 0.51 0.46]
 } -returnCodes error -match glob -result {the minus run holds vhold at 460.00 mV, not at 470.00 mV}
+
+# Ring nodes in phase order whose crossings follow each other by the given
+# intervals, over and over, from 1 ns.
+proc tap_signals {intervals} {
+    set nodes {on3 op0 op1 op2 op3 on0 on1 on2}
+    set edges [dict create]
+    set time 1e-9
+    while {$time < 9e-9} {
+        foreach node $nodes interval $intervals {
+            dict lappend edges $node $time
+            set time [expr {$time + $interval}]
+        }
+    }
+    set signals [dict create]
+    foreach node $nodes {
+        dict set signals $node [list [dict get $edges $node] 0]
+    }
+    return $signals
+}
+
+test taps-known {eight intervals of one stage delay each come back in phase order} -body {
+    set table [measure::load [table [scratch taps.txt] 10e-9 5e-12 [tap_signals {90e-12 110e-12 100e-12 100e-12 100e-12 100e-12 120e-12 80e-12}]]]
+    lmap interval [measure::tap_intervals $table 2e-9 8e-9] {format %.1f [expr {$interval * 1e12}]}
+} -result {90.0 110.0 100.0 100.0 100.0 100.0 120.0 80.0}
+
+test taps-wrap {the interval from p7 back to p0 is the last one, not the first} -body {
+    set table [measure::load [table [scratch taps.txt] 10e-9 5e-12 [tap_signals {100e-12 100e-12 100e-12 100e-12 100e-12 100e-12 100e-12 150e-12}]]]
+    format %.1f [expr {[lindex [measure::tap_intervals $table 2e-9 8e-9] 7] * 1e12}]
+} -result 150.0
+
+test taps-still-node {a node that does not switch fails} -body {
+    set signals [tap_signals [lrepeat 8 100e-12]]
+    dict set signals op2 [list {} 0]
+    measure::tap_intervals [measure::load [table [scratch taps.txt] 10e-9 5e-12 $signals]] 2e-9 8e-9
+} -returnCodes error -match glob -result {op2 follows op1 fewer than twice*}
+
+test spread-known {intervals of 90 and 110 ps give 10.7 % and a largest step of 0.1} -body {
+    lassign [measure::spread {90 110 90 110 90 110 90 110}] sigma largest
+    list [format %.2f $sigma] [format %.3f $largest]
+} -result {10.69 0.100}
+
+test spread-order {the largest step is found in either order} -body {
+    lmap values {{100 100 100 130} {130 100 100 100}} {format %.4f [lindex [measure::spread $values] 1]}
+} -result {0.2093 0.2093}
 
 test ring-missing-sweep {a missing sweep table fails} -body {
     set path [ring_tables [scratch ring]]

@@ -6,9 +6,9 @@ module tdc_ctrl_tb;
   localparam real WINDOW       = 51.2;   // ns, eight reference cycles
   localparam real CAP_PF       = 10.0;
   localparam real PUMP_UA      = 16.0;
-  localparam int  COLD_CYCLES  = 138;
+  localparam int  COLD_CYCLES  = 112;
   localparam int  WARM_CYCLES  = 18;
-  localparam int  RECAL_CYCLES = 152;
+  localparam int  RECAL_CYCLES = 126;
   localparam int  MAX_PULSES   = 32;
 
   // DEVICE UNDER TEST
@@ -240,7 +240,7 @@ module tdc_ctrl_tb;
   end
 
   // SEQUENCES
-  real slots [9];   // pulse widths in reference cycles
+  real slots [8];   // pulse widths in reference cycles
   int  warm_counts [8];
   real intervals [6];
   int  cycles, expected, downs;
@@ -313,10 +313,10 @@ module tdc_ctrl_tb;
   task automatic check_search(input string name, input int elapsed, input int expected_cycles);
     check(elapsed == expected_cycles, $sformatf("%s: ready after %0d cycles", name, elapsed));
     check(locked(), $sformatf("%s: LSB %0.3f ps, final step %0.3f ps", name, lsb_now(), final_step_ps()));
-    check(pulses == 9 && open_pulses == 0,
+    check(pulses == 8 && open_pulses == 0,
           $sformatf("%s: %0d pulses, %0d with the pump open", name, pulses, open_pulses));
-    for (int i = 0; i < 9 && i < pulses; i++)
-      check(magnitude(pulse_width[i] - slots[i] * PERIOD) < 0.001 && pulse_half[i] == (i == 8),
+    for (int i = 0; i < 8 && i < pulses; i++)
+      check(magnitude(pulse_width[i] - slots[i] * PERIOD) < 0.001 && pulse_half[i] == (i == 7),
             $sformatf("%s: pulse %0d is %0.3f ns, half %0d", name, i, pulse_width[i], pulse_half[i]));
     check(bad_windows == 0, $sformatf("%s: %0d windows not 51.2 ns", name, bad_windows));
     check(aen && !mode && !iso && !cpen && !pre, $sformatf("%s: loop open at ready", name));
@@ -338,7 +338,7 @@ module tdc_ctrl_tb;
     gain       = 0.2;
     mismatch   = 0.0;
     vhold      = 0.0;
-    slots       = '{16.0, 8.0, 4.0, 2.0, 2.0, 1.0, 0.5, 0.5, 0.5};
+    slots       = '{8.0, 4.0, 2.0, 2.0, 1.0, 0.5, 0.5, 0.5};
     warm_counts = '{60, 61, 62, 63, 64, 65, 66, 70};
     intervals   = '{0.35, 0.77, 3.14, 10.05, 12.81, 25.15};
     #1.0;
@@ -364,17 +364,17 @@ module tdc_ctrl_tb;
       gain       = 0.30;
       mismatch   = 0.10;
       lsb_preset = 115.0;
+      slots[5] = duty;
       slots[6] = duty;
       slots[7] = duty;
-      slots[8] = duty;
       power_up(1'b1, cycles);
       check_search($sformatf("cold lock at duty %0.2f", duty), cycles, COLD_CYCLES);
       power_down();
     end
     duty = 0.5;
+    slots[5] = 0.5;
     slots[6] = 0.5;
     slots[7] = 0.5;
-    slots[8] = 0.5;
 
     // WARM RESUME
     gain       = 0.2;
@@ -427,7 +427,7 @@ module tdc_ctrl_tb;
     power_up(1'b1, cycles);
     downs = 0;
     for (int i = 0; i < pulses && i < MAX_PULSES; i++) if (pulse_dir[i] < 0) downs++;
-    check(pulses == 9 && downs == 9, $sformatf("search at count 58: %0d of %0d pulses down", downs, pulses));
+    check(pulses == 8 && downs == 8, $sformatf("search at count 58: %0d of %0d pulses down", downs, pulses));
     power_down();
 
     // CONVERSIONS THROUGH THE GATE
