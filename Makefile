@@ -7,7 +7,7 @@ CONFIG   := signoff/tdc.toml
 export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
-.PHONY: all build netlists cosim stimulus tdc test unit signoff pending clean pump-mismatch pump-up pump-down
+.PHONY: all build netlists cosim stimulus tdc test unit signoff pending clean pump-mismatch pump-up pump-down ring-mismatch
 all: build tdc
 
 build: netlists cosim stimulus
@@ -61,6 +61,13 @@ pump-up pump-down: pump-%: build build/pump_%/cp.spice
 	grep -E '^tdc tt:|^row ' build/pump_$*/tdc.log
 
 pump-mismatch: pump-up pump-down
+
+# RING MISMATCH
+# The ring deck at tt over ten mismatch samples drawn from signoff's default seed, outside CI.
+ring-mismatch: build
+	@mkdir -p build/ring_mismatch
+	signoff sim $(CONFIG) ring --corner tt --samples 10 -j 4 --out build/signoff/ring_mismatch >build/ring_mismatch/ring.log 2>&1
+	grep -E '^ring tt' build/ring_mismatch/ring.log
 
 unit:
 	@mkdir -p build/tests

@@ -317,6 +317,16 @@ proc measure::tdc {path} {
     lassign [line_fit $conversions $lsb] offset gain
     lappend lines [format "offset_codes = %.4f" $offset]
     lappend lines [format "gain = %.5f" $gain]
+
+    # preset and search on vhold
+    # The first measurement starts one cycle after the preset ends. The change over the two cycles
+    # before it shows what is left of the preset's settling.
+    set times [column $table time]
+    set hold [column $table vhold]
+    set presetEnd [at $times $hold $calibrating]
+    lappend lines [format "vhold_preset_mv = %.2f" [expr {$presetEnd * 1e3}]]
+    lappend lines [format "preset_settle_mv = %.2f" [expr {($presetEnd - [at $times $hold [expr {$calibrating - 12.8e-9}]]) * 1e3}]]
+    lappend lines [format "vhold_lock_mv = %.2f" [expr {[at $times $hold $locked] * 1e3}]]
     return [join $lines \n]
 }
 

@@ -207,33 +207,39 @@ proc tdc_table {period code10 code18} {
         start [list {82e-9 94e-9 98e-9 120e-9} 0] \
         stop [list {92e-9 94e-9 116e-9 120e-9} 0] \
         code [list script [format {expr {$t < 93e-9 ? 0 : ($t < 117e-9 ? %d : %d)}} $code10 $code18]] \
+        vhold [list script {expr {$t < 15e-9 ? 0.2 + 0.5 * $t / 15e-9 : ($t < 78e-9 ? 0.7 : 0.75)}}] \
         p0 [list $ringEdges 0]]
 }
 
 test tdc-figures {lock time, LSB, preset LSB and errors of a known table} -body {
     set text [measure::tdc [tdc_table 800e-12 100 180]]
-    lrange [split $text \n] end-6 end-2
+    lrange [split $text \n] end-9 end-5
 } -result {{lsb_ps = 100.0000} {lsb_preset_ps = 110.0000} {lock_ns = 75.000} {err_10ns_codes = 0.0000} {err_max_codes = 0.0000}}
 
 test tdc-ten-low {a 10 ns conversion one code low reads -1} -body {
     set text [measure::tdc [tdc_table 800e-12 99 180]]
-    lrange [split $text \n] end-3 end-2
+    lrange [split $text \n] end-6 end-5
 } -result {{err_10ns_codes = -1.0000} {err_max_codes = 1.0000}}
 
 test tdc-long-high {an 18 ns conversion one code high is an error of one code} -body {
     set text [measure::tdc [tdc_table 800e-12 100 181]]
-    lrange [split $text \n] end-3 end-2
+    lrange [split $text \n] end-6 end-5
 } -result {{err_10ns_codes = 0.0000} {err_max_codes = 1.0000}}
 
 test tdc-lsb-scale {a ring of 1600 ps is an LSB of 200 ps, so 180 codes of 18 ns are 90 high} -body {
     set text [measure::tdc [tdc_table 1600e-12 50 180]]
-    list [lindex [split $text \n] end-6] [lindex [split $text \n] end-2]
+    list [lindex [split $text \n] end-9] [lindex [split $text \n] end-5]
 } -result {{lsb_ps = 200.0000} {err_max_codes = 90.0000}}
 
-test tdc-line {the figures end with the offset and gain of the line through the conversions} -body {
+test tdc-line {the offset and gain of the line through the conversions} -body {
     set text [measure::tdc [tdc_table 800e-12 100 181]]
-    lrange [split $text \n] end-1 end
+    lrange [split $text \n] end-4 end-3
 } -result {{offset_codes = -1.2500} {gain = 1.01250}}
+
+test tdc-preset {vhold at the end of the preset (cstart 10 ps after its edge), its last change and vhold at lock} -body {
+    set text [measure::tdc [tdc_table 800e-12 100 180]]
+    lrange [split $text \n] end-2 end
+} -result {{vhold_preset_mv = 700.00} {preset_settle_mv = 93.00} {vhold_lock_mv = 750.00}}
 
 # Conversions as {rise edge code} with intervals in LSB of 100 ps.
 proc fit_cases {pairs} {
