@@ -89,3 +89,12 @@ The figures below come from a scratch copy of the ring deck (ring, bias, gate, c
 - Closing the hold one dlygate4sd3 after smp (440 ps at tt, 585 ps at ss_cold, 366 ps at ff_hot) let the held ck0 and the count show the frozen ring: every conversion over a whole period read within 1.3 codes of the interval at ff_hot, and the position-6 misses went at tt and ss_cold. But the last ck0 edge then reaches the counter up to 1 ns after stop, and a carry through four TSPC bits takes 800 ps at tt and 1.32 ns at ss_cold, so the logic read the count mid-ripple at done, 32 to 64 codes low.
 - Clocking the counter through a gate (nor2b) instead of through the latch saved 210 to 370 ps, and done one dlygate4sd3 later (1.95 ns after stop at tt, 2.59 ns at ss_cold) let every carry from 7 to 8 settle. Done a further dlygate4sd1 later still left the carry from 15 to 16, through five bits, unsettled at ss_cold (three conversions near 13.55 ns read 0), and one conversion at tt read 8 low at the 15 to 16 edge. Done cannot move much later, since start falls 3 ns after stop in the decks and clears the counter. None of these was kept, and the count snapshot stays as it was: a later hold would need a counter whose carries settle well within done at every corner.
 - The encoder was changed instead. The held ck0 lags the latched position by up to four positions and never leads it, since it lags tap 0 through the Schmitt buffer and the hold latch, so ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap; the encoder now adds 8 there and never subtracts. Applied to the scratch deck's conversions with the hold at smp, every conversion over a whole period reads within 0.7 codes of the fitted line at tt, ss_cold and ff_hot. The tdc deck at tt (`signoff sim signoff/tdc.toml tdc --corner tt`, schematic netlists) then reads 6.17 and 6.20 ns 0.28 and 0.02 codes off, where the earlier rule read them 7.72 and 8.02 codes low, and the 3 ps steps across the count edge (6.336 to 6.348 ns) within 0.56 codes; the worst error is 0.626 codes.
+
+Preset settling
+---------------
+
+The figures below come from the tdc deck at each corner (`signoff sim signoff/tdc.toml tdc --corner CORNER`) and from a scratch copy of it cut at 260 ns, with vpre and pre saved, run the same way and not kept in the repository.
+
+- vhold was still rising at the end of the preset at every corner: 21 mV over the last two reference cycles at tt (preset_settle_mv), with a fitted time constant of 22 to 25 ns at tt, 14 to 16 ns at ff_hot and 20 to 43 ns at ss_cold, against the 10 ns that the preset needs to settle within 5 % of the search's reach.
+- A replica of twice the width and current (M21 64 um, R3 32 um wide, M22 320 um, M23 and M24 20 um) cut the time constant at tt only to 18 to 21 ns and moved the preset point by 35 mV. The scratch deck shows why: vhold trails vpre by 27 mV while it charges at 3 mV/ns, so the hold's two T-switches in series (about 0.9 kOhm) carry half the time constant, and the replica's own conductance at its weak-inversion current the other half. The change was not kept. Faster settling needs wider T-switches, whose leakage counts against hold_drift, or a buffer that drives vhold to vpre, which is open.
+- The incomplete settling does not stop the lock at tt, where the preset gives 100.9 ps open-loop and the search moves vhold by 10 mV from 755 mV to 745 mV.
