@@ -22,6 +22,12 @@ Logic, latch and counter
 
 - The first phase latch, an NMOS StrongARM with precharged internal nodes and a 0.8 um input pair, did not resolve 50 mV within 1 ns at ss_cold with the inputs at mid-rail, because the pair at 0.54 V could not discharge the precharged nodes. Dropping that precharge, shrinking the regeneration and SR devices and widening the pair to 1.5 um brought it to 0.64 to 0.98 ns. With both inputs low (0.35 VDD) it still does not resolve at ss_cold, which is open.
 - An inverter preamplifier ahead of the StrongARM was pulled by up to 0.4 V by kickback and settled in about 1 ns at mid-rail, so it was removed.
+- The latch deck (`signoff sim signoff/tdc.toml latch --corner CORNER`) drives 20 mV of both signs at 0.2, 0.35, 0.5 and 0.8 VDD. On the NMOS StrongARM it left 10 of 24 cases unresolved at tt, 12 at ss_cold and 13 at ff_hot, at both ends of the range, and it loads each phase node with 1.37 fF.
+- A double-tail latch with both input polarities, an NMOS and a PMOS first stage each reset to its own rail and feeding NMOS pull-downs of one StrongARM core (the NMOS stage through an inverter), resolved every case at ss_cold but took 1.39 ns at mid-rail there. Each first-stage node must swing about a threshold before the core sees it, and at 0.54 V the pairs carry only about 2 uA/um (NMOS) and 1.3 uA/um (PMOS). Pairs of twice the width reached 1.01 ns at 3.8 fF of input load. At 0.2 VDD at ff_hot the PMOS stage turned both pull-downs fully on within 100 ps, so the core decided on the state-dependent load of the SR latch rather than on the input, and 8 of 24 cases went the wrong way. Tails of 1 um length left 2 wrong there and slowed ss_cold to 1.73 ns. These figures come from scratch copies of the latch deck with hand-written netlists, run with the kit's corner libraries outside signoff and not kept.
+- The kept latch steers both pairs into one core whose nodes are equalized while clk is low. An equalizer of 0.3 um left 80 mV of the last decision on the core at ss_cold, and the next decision repeated it. Equalizing switches of 1 um clear it.
+- A set path from sn straight to q, one gate shorter than through qb, brought the latch in time for the ring deck's first read at tt, but it let the state of q kick back into sn. With the sn device next to q the first decision at 0.2 VDD at ss_cold went against the input, and with the clkb device next to q the latches with d below db went against their input at ff_hot (12 of 24 cases, latch deck). The path was removed and the set and reset gates were widened instead.
+- The kept latch resolves every case at every corner and holds q until the next clk, within 0.463 ns at tt and 0.300 ns at ff_hot. At ss_cold it needs 1.075 ns at mid-rail (0.70 to 0.97 ns elsewhere in the range), because both pairs and the core run near threshold there, which is open. Precharging the core to VDD instead of equalizing it gave 0.93 ns in a scratch run but lets the core's own mismatch decide, so it was not kept. Each phase node now carries 2.16 fF of latch input at tt (1.98 fF at ss_cold, 2.39 fF at ff_hot), against 1.37 fF before, and the ring deck at tt gives the same LSB (lock point 746.7 mV against 746.0 mV, 100.05 ps).
+- In the ring deck at tt the kept latch settles 231 to 305 ps after smp, so the deck's first read at smp + 0.3 ns finds undecided bits in 7 of 8 stops and counts 8 freeze misses (3 before, all of them ck0 toggles). At ss_cold it settles 390 to 504 ps after smp, and that read finds the bits of the previous conversion, which q holds until the new decision, so every stop reads one position low and then the right one (8 misses before and after). The logic captures the latches about 1.0 ns after smp at tt and 1.2 ns at ss_cold, so neither reaches the code, but the freeze figure of the ring deck now mixes the latch's decision time with the ring's movement. Reading the latches later in the ring deck, or a latch that settles within 0.3 ns on full-swing inputs, is open.
 - The half-cycle pump pulse written as up_q AND ref glitched at the rising edge that closes the slot, because up_q falls after ref rises. A flop on the falling edge of ref now blocks the pulse once its high phase is over, and the logic testbench counts pulses.
 - The port named ref does not compile, because ref is a SystemVerilog keyword. The logic port is ref_clk.
 
