@@ -28,6 +28,7 @@ Logic, latch and counter
 - A set path from sn straight to q, one gate shorter than through qb, brought the latch in time for the ring deck's first read at tt, but it let the state of q kick back into sn. With the sn device next to q the first decision at 0.2 VDD at ss_cold went against the input, and with the clkb device next to q the latches with d below db went against their input at ff_hot (12 of 24 cases, latch deck). The path was removed and the set and reset gates were widened instead.
 - The kept latch resolves every case at every corner and holds q until the next clk, within 0.463 ns at tt and 0.300 ns at ff_hot. At ss_cold it needs 1.075 ns at mid-rail (0.70 to 0.97 ns elsewhere in the range), because both pairs and the core run near threshold there, which is open. Precharging the core to VDD instead of equalizing it gave 0.93 ns in a scratch run but lets the core's own mismatch decide, so it was not kept. Each phase node now carries 2.16 fF of latch input at tt (1.98 fF at ss_cold, 2.39 fF at ff_hot), against 1.37 fF before, and the ring deck at tt gives the same LSB (lock point 746.7 mV against 746.0 mV, 100.05 ps).
 - In the ring deck at tt the kept latch settles 231 to 305 ps after smp, so the deck's first read at smp + 0.3 ns finds undecided bits in 7 of 8 stops and counts 8 freeze misses (3 before, all of them ck0 toggles). At ss_cold it settles 390 to 504 ps after smp, and that read finds the bits of the previous conversion, which q holds until the new decision, so every stop reads one position low and then the right one (8 misses before and after). The logic captures the latches about 1.0 ns after smp at tt and 1.2 ns at ss_cold, so neither reaches the code, but the freeze figure of the ring deck now mixes the latch's decision time with the ring's movement. Reading the latches later in the ring deck, or a latch that settles within 0.3 ns on full-swing inputs, is open.
+- With the redrawn latch the tdc deck at ss_cold (`signoff sim signoff/tdc.toml tdc --corner ss_cold`) locks at 114.54 ps in 881.24 ns as before, but the 10 ns interval reads +2.694 codes (+1.76 before) and is now the worst conversion (2.694 codes, 2.67 before). The line through the conversions has an offset of +2.21 codes and a gain of 1.003. The 10 ns conversion moved by about one code, and its cause is not yet found.
 - The half-cycle pump pulse written as up_q AND ref glitched at the rising edge that closes the slot, because up_q falls after ref rises. A flop on the falling edge of ref now blocks the pulse once its high phase is over, and the logic testbench counts pulses.
 - The port named ref does not compile, because ref is a SystemVerilog keyword. The logic port is ref_clk.
 

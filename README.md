@@ -38,7 +38,7 @@ Every figure below comes from the schematic netlists (no layout is drawn yet), s
 
 All figures in the table come from the last `.ci/run` in a fresh clone, that is `signoff run signoff/tdc.toml` on the schematic netlists, which ended SIGNOFF OPEN; `signoff sim signoff/tdc.toml tdc --corner CORNER` gives the same tdc figures. The fault stage_sizes_exchanged is caught there (no_latch reads 500 to 750 mV with the sizes exchanged). Further figures of the same run: the open-loop LSB at the preset is 100.87 ps at tt, 177.03 ps at ss_cold and 67.16 ps at ff_hot, and a straight line through the conversions has an offset of +0.49 codes at tt, +2.25 at ss_cold and -0.75 at ff_hot, with gains of 0.995, 0.998 and 0.999. The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns). The two latch rows are not from that run: they come from `signoff sim signoff/tdc.toml latch --corner CORNER` on the redrawn latch, and the other figures were taken with the earlier NMOS-input latch.
 
-The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. At tt it locks at vhold 746 mV with S = 0.144 %/mV, a start offset of +0.085 LSB over the first ten periods, 2.7 ps of skew between the two outputs of a stage and 3 freeze misses in 8 stops, all of them toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 73.6 ps at the floor, so 100 ps lies outside the range at both (8 and 2 freeze misses in 8). Every open row and part stands in signoff/pending with its reason.
+The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. At tt it locks at vhold 746 mV with S = 0.144 %/mV, a start offset of +0.085 LSB over the first ten periods, 2.7 ps of skew between the two outputs of a stage and 3 freeze misses in 8 stops, all of them toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 73.6 ps at the floor, so 100 ps lies outside the range at both (8 and 2 freeze misses in 8). With the redrawn latch the deck reads the latches 0.3 ns after smp, before they settle (231 to 305 ps at tt, 390 to 504 ps at ss_cold), so it counts 8 freeze misses in 8 stops at tt and at ss_cold and 3 at ff_hot, while the lock point at tt stays at 746.7 mV and 100.05 ps. Every open row and part stands in signoff/pending with its reason.
 
 ## Ports
 
