@@ -22,7 +22,7 @@ Logic, latch and counter
 
 - The first phase latch, an NMOS StrongARM with precharged internal nodes and a 0.8 um input pair, did not resolve 50 mV within 1 ns at ss_cold with the inputs at mid-rail, because the pair at 0.54 V could not discharge the precharged nodes. Dropping that precharge, shrinking the regeneration and SR devices and widening the pair to 1.5 um brought it to 0.64 to 0.98 ns. With both inputs low (0.35 VDD) it still does not resolve at ss_cold, which is open.
 - An inverter preamplifier ahead of the StrongARM was pulled by up to 0.4 V by kickback and settled in about 1 ns at mid-rail, so it was removed.
-- The latch deck (`signoff sim signoff/tdc.toml latch --corner CORNER`) drives 20 mV of both signs at 0.2, 0.35, 0.5 and 0.8 VDD. On the NMOS StrongARM it left 10 of 24 cases unresolved at tt, 12 at ss_cold and 13 at ff_hot, at both ends of the range, and it loads each phase node with 1.37 fF.
+- The latch deck (`signoff sim signoff/tdc.toml latch --corner CORNER`) drives 20 mV of both signs at 0.2, 0.35, 0.5 and 0.8 VDD. On the NMOS StrongARM it left 10 of 24 cases unresolved at tt and 12 at ss_cold, all at 0.2 and 0.35 VDD, and 13 at ff_hot, most of them at 0.2 and 0.8 VDD, and it loads each phase node with 1.37 fF.
 - A double-tail latch with both input polarities, an NMOS and a PMOS first stage each reset to its own rail and feeding NMOS pull-downs of one StrongARM core (the NMOS stage through an inverter), resolved every case at ss_cold but took 1.39 ns at mid-rail there. Each first-stage node must swing about a threshold before the core sees it, and at 0.54 V the pairs carry only about 2 uA/um (NMOS) and 1.3 uA/um (PMOS). Pairs of twice the width reached 1.01 ns at 3.8 fF of input load. At 0.2 VDD at ff_hot the PMOS stage turned both pull-downs fully on within 100 ps, so the core decided on the state-dependent load of the SR latch rather than on the input, and 8 of 24 cases went the wrong way. Tails of 1 um length left 2 wrong there and slowed ss_cold to 1.73 ns. These figures come from scratch copies of the latch deck with hand-written netlists, run with the kit's corner libraries outside signoff and not kept.
 - The kept latch steers both pairs into one core whose nodes are equalized while clk is low. An equalizer of 0.3 um left 80 mV of the last decision on the core at ss_cold, and the next decision repeated it. Equalizing switches of 1 um clear it.
 - A set path from sn straight to q, one gate shorter than through qb, brought the latch in time for the ring deck's first read at tt, but it let the state of q kick back into sn. With the sn device next to q the first decision at 0.2 VDD at ss_cold went against the input, and with the clkb device next to q the latches with d below db went against their input at ff_hot (12 of 24 cases, latch deck). The path was removed and the set and reset gates were widened instead.
