@@ -639,7 +639,7 @@ proc measure::position {bits} {
 }
 
 # Frozen conversions after a time: for each stop, the latch position at smp
-# + 0.3 ns and 5 ns later, the crossings of ck0 in the 5 ns after smp, and the
+# + 1.0 ns and 5 ns later, the crossings of ck0 in the 5 ns after smp, and the
 # crossings of p0 from start to smp, which show that the ring ran at all.
 # Returns one {stop first second toggles moves} per conversion, x for a read
 # with an undecided latch.
@@ -669,7 +669,8 @@ proc measure::freezes {table after} {
         if {$sample eq ""} {
             error "smp does not rise after the stop at $edge s"
         }
-        set first [expr {$sample + 0.3e-9}]
+        # The logic captures the latches about 1.0 ns after smp at tt and 1.2 ns at ss_cold.
+        set first [expr {$sample + 1.0e-9}]
         set second [expr {$first + 5e-9}]
         if {$second > $fall} {
             error "start falls [format %.3f [expr {($fall - $sample) * 1e9}]] ns after smp, before the second read"
