@@ -7,7 +7,7 @@ CONFIG   := signoff/tdc.toml
 export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
-.PHONY: all build netlists cosim stimulus tdc test unit signoff pending clean
+.PHONY: all build netlists cosim stimulus tdc test unit signoff pending crossings clean
 all: build tdc
 
 build: netlists cosim stimulus
@@ -57,6 +57,26 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: unit logic-tb signoff pending
+
+# CROSSINGS
+# Run by hand, never by test or CI. The configuration sits in signoff/crossings/,
+# which the signoff target's signoff/*.toml does not reach.
+CROSSING_CONFIG  := signoff/crossings/tdc.toml
+CROSSINGS        := ss_hot ff_cold ff_hot_low ff_wcs ss_bcs
+CROSSING_BENCHES := stage startup cpbuf ring hold
+CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)/%.log))
+
+# A missed row makes signoff sim exit 1, so a run counts as done when signoff
+# printed its bench's line, figures or a measure that found nothing. Any other end fails.
+build/crossings/%.log: $(NETLISTS) $(COSIM) $(STIMULUS)
+	@mkdir -p $(@D)
+	signoff sim $(CROSSING_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out build/crossings/$* >$@.part 2>&1; \
+	  echo "exit status $$?" >>$@.part
+	@grep -q '^$(*D) $(*F): ' $@.part || { cat $@.part; echo "signoff gave no result: $@" >&2; exit 1; }
+	@mv $@.part $@
+
+crossings: $(CROSSING_LOGS)
+	@grep -h '^[a-z]* [a-z_]*: \|^row ' $(CROSSING_LOGS) | tee build/crossings/figures.txt
 
 clean:
 	rm -rf build spec

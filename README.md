@@ -72,8 +72,8 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 | benches/ | ngspice decks: tdc, hold, power, stage, startup, cpbuf, ring |
 | scripts/ | Tcl measurements of the decks' waveforms, the generator of the start/stop stimulus, and the generator of the stage schematic |
 | tests/ | tcltest cases of the measurements, the logic testbench, the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| signoff/ | the sign-off configuration, the locked limits, the pending list, and in crossings/ the configuration of the block crossings |
+| doc/ | design review table, design failures and block crossings |
 
 ## Building and testing
 
@@ -83,6 +83,7 @@ It also needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, tclsh 
 
 - `make` netlists the schematics, builds the logic for d_cosim and runs the tdc deck at the typical corner.
 - `make test` runs the Tcl measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command of CI (.ci/run).
+- `make -j 2 crossings` runs the stage, startup, cpbuf, ring and hold benches once at each of the five block crossings, outside CI, with the configuration in signoff/crossings/. Its figures are recorded in the Block crossings note under doc/.
 
 ## Run times
 
