@@ -66,13 +66,15 @@ CROSSINGS        := ss_hot ff_cold ff_hot_low ff_wcs ss_bcs
 CROSSING_BENCHES := stage startup cpbuf ring hold
 CROSSING_LOGS    := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)/%.log))
 
-# A missed row makes signoff sim exit 1, so a run counts as done when signoff
-# printed its bench's line, figures or a measure that found nothing. Any other end fails.
+# A missed row makes signoff sim exit 1, so a run counts as done when signoff printed
+# its bench's line, with figures or with a measure that found nothing. A run that
+# printed no such line, or whose simulation ngspice aborted, fails the target.
 build/crossings/%.log: $(NETLISTS) $(COSIM) $(STIMULUS)
 	@mkdir -p $(@D)
 	signoff sim $(CROSSING_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out build/crossings/$* >$@.part 2>&1; \
 	  echo "exit status $$?" >>$@.part
-	@grep -q '^$(*D) $(*F): ' $@.part || { cat $@.part; echo "signoff gave no result: $@" >&2; exit 1; }
+	@grep -q '^$(*D) $(*F): ' $@.part && ! grep -q '^$(*D) $(*F): ngspice:' $@.part \
+	  || { cat $@.part; echo "signoff gave no result: $@" >&2; exit 1; }
 	@mv $@.part $@
 
 crossings: $(CROSSING_LOGS)

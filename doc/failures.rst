@@ -89,3 +89,14 @@ The figures below come from a scratch copy of the ring deck (ring, bias, gate, c
 - Closing the hold one dlygate4sd3 after smp (440 ps at tt, 585 ps at ss_cold, 366 ps at ff_hot) let the held ck0 and the count show the frozen ring: every conversion over a whole period read within 1.3 codes of the interval at ff_hot, and the position-6 misses went at tt and ss_cold. But the last ck0 edge then reaches the counter up to 1 ns after stop, and a carry through four TSPC bits takes 800 ps at tt and 1.32 ns at ss_cold, so the logic read the count mid-ripple at done, 32 to 64 codes low.
 - Clocking the counter through a gate (nor2b) instead of through the latch saved 210 to 370 ps, and done one dlygate4sd3 later (1.95 ns after stop at tt, 2.59 ns at ss_cold) let every carry from 7 to 8 settle. Done a further dlygate4sd1 later still left the carry from 15 to 16, through five bits, unsettled at ss_cold (three conversions near 13.55 ns read 0), and one conversion at tt read 8 low at the 15 to 16 edge. Done cannot move much later, since start falls 3 ns after stop in the decks and clears the counter. None of these was kept, and the count snapshot stays as it was: a later hold would need a counter whose carries settle well within done at every corner.
 - The encoder was changed instead. The held ck0 lags the latched position by up to four positions and never leads it, since it lags tap 0 through the Schmitt buffer and the hold latch, so ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap; the encoder now adds 8 there and never subtracts. Applied to the scratch deck's conversions with the hold at smp, every conversion over a whole period reads within 0.7 codes of the fitted line at tt, ss_cold and ff_hot. The tdc deck at tt (`signoff sim signoff/tdc.toml tdc --corner tt`, schematic netlists) then reads 6.17 and 6.20 ns 0.28 and 0.02 codes off, where the earlier rule read them 7.72 and 8.02 codes low, and the 3 ps steps across the count edge (6.336 to 6.348 ns) within 0.56 codes; the worst error is 0.626 codes.
+
+Block crossings
+---------------
+
+These figures come from `make crossings`, the stage, startup, cpbuf, ring and hold benches run once at each crossing through signoff/crossings/tdc.toml on the schematic netlists. No block was changed for them.
+
+- The stage bench shows 12.5 mV of hysteresis at ss_hot (ss, 1.08 V, 85 C) and 15 mV at ss_bcs (ss, 1.08 V, -20 C, passives bcs), where ss_cold shows none. ss_bcs differs from ss_cold only in its passives, and a DC sweep does not see the capacitors, so the change comes through the bias resistors and the floor current they set. The cause is not analysed further and the rows are open.
+- The startup bench counts no periods at ss_hot or ss_bcs. Phase 0 stays at VDD after release, for 55 ns at ss_hot and for the whole 60 ns at ss_bcs, as at ss_cold.
+- The ring deck reaches 100 ps only at ff_hot_low, and there with a slope of 0.059 %/mV at the lock point. At the slow crossings the top of the range gives 103.8 and 104.4 ps, at ff_cold and ff_wcs the floor gives 90.5 and 77.6 ps. This is the range problem of the corners, which the crossings make no smaller.
+- In the hold bench at ff_cold, ff_hot_low and ff_wcs the ring makes no edge while the logic checks the held voltage after the 20 us power-down, and phase 0 stays near VDD. At ff_hot_low the loop had locked at 99.8 ps and vhold had moved only 1.5 mV, so the resume recalibrated for this reason alone. The deck saves no node of the bias or the gate, and the cause is open.
+- At ss_bcs ngspice stopped the hold run with 'Timestep too small' at 0.880 us, during the calibration.
