@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A mid-supply preset leaves the PMOS V->I off at ss_cold, so the open-loop LSB is several times 100 ps and the lock point is beyond the reach of the search.
      - blocks lsb at ss_cold
      - The preset drives vhold from a diode-connected replica of the V->I carrying the nominal current, so the preset tracks VDD, the PMOS threshold and the resistor.
-     - tdc deck prints lsb_preset_ps at every corner; block crossings are pending
+     - tdc deck prints lsb_preset_ps at every corner; the block crossings do not run the tdc deck, so the preset is not checked at the crossings
    * - 3
      - Resetting one output of stage 0 leaves the ring common-mode, so the first edge after release is decided by mismatch and the code moves by 4.
      - blocks interval_10ns, function
