@@ -283,7 +283,7 @@ Notes on the figures:
 - Where 100 ps lies outside the range, the ring deck locks at the nearer end and takes the slope there, so the slope at ss_hot, ff_cold, ff_wcs and ss_bcs is not a slope at a lock point.
 - At ss_hot the startup deck's measures rise12 and period_ns fail, and signoff prints no periods. Phase 0 stays at VDD for the first 55 ns after release and makes its first full swing 56.9 ns after it, so the measurement script counts 0 periods in the 50 ns window (`SIGNOFF_VDD=1.08 tclsh scripts/measure.tcl startup build/crossings/startup/ss_hot/spec/startup/ss_hot/startup.txt`). At ss_bcs phase 0 stays at VDD for the whole 60 ns after release.
 - The hold deck gives no drift where the warm resume recalibrates, because its measurement rejects a run with preset or pump pulses after power-down. At every crossing where the run ended, the preset pulses again at 21.40 us, about 100 ns after en rises again.
-- At ss_bcs ngspice stopped the hold run during the calibration with 'Timestep too small' at 0.880 us, so there is no figure.
+- At ss_bcs ngspice stopped the hold run during the calibration with 'Timestep too small' at 0.880 us, so `make crossings` has no figure there and fails on that run. A scratch copy of the configuration with `reltol=1e-4` in place of 2e-4 and the ss_bcs corner alone, run with `signoff sim` as above and not kept, ran to the end. It locked at 105.9 ps, and the warm resume recalibrated.
 
 The hold runs were read further from their waveforms with the procedures of the measurement script, in a scratch script that is not kept. The locked LSB is the ring period over the conversion before power-down, divided by 8. The ring edges are rising edges of phase 0 between en rising at 21.3 us and the preset pulse at 21.40 us, while the logic makes its warm-resume measurement.
 
@@ -295,21 +295,25 @@ The hold runs were read further from their waveforms with the procedures of the 
      - ff_cold
      - ff_hot_low
      - ff_wcs
+     - ss_bcs, reltol 1e-4
    * - LSB locked before power-down
      - 106.6 ps
      - 90.7 ps
      - 99.8 ps
      - 77.6 ps
+     - 105.9 ps
    * - Ring edges in the resume check
      - 38
      - 0
      - 0
      - 0
+     - 54
    * - Phase 0 in the resume check
      - -0.05 to 1.12 V
      - 1.05 to 1.39 V
      - 0.88 to 1.13 V
      - 1.07 to 1.39 V
+     - -0.05 to 1.12 V
 
 At ff_hot_low the loop locks at 99.8 ps and vhold moves only from 821.1 mV to 819.6 mV over the 20 us hold, which at the measured slope is a drift of about 0.09 % (an estimate from the slope, not a figure of the deck). Still the resume recalibrates, because the ring does not run during the check at any of the three fast crossings. Phase 0 stays near VDD, so the check counts no period. The hold deck saves no node of the bias or the gate, so the cause is not found.
 
@@ -322,7 +326,7 @@ Blocks at each crossing
 - The ring core reaches 100 ps only at ff_hot_low. At ss_hot and ss_bcs its LSB at the top of the range is 103.8 and 104.4 ps, close to the 107.9 ps of ss_cold. At ff_cold and ff_wcs its LSB at the floor is 90.5 and 77.6 ps, short of 100 ps though less so than the 73.6 ps of ff_hot. None of the five crossings meets the range target. At ff_hot_low the slope at the lock point is 0.059 %/mV, well below the 0.15 %/mV for which the steps are sized.
 - The start offset is above 0.1 LSB at every crossing but ff_hot_low, and at ff_cold the second period is 1.3 % short and the outputs of a stage are 27.7 ps apart, the only skew outside 20 ps.
 - The freeze check misses in 3 to 8 of 8 stops at every crossing, as at the corners. At ss_hot and ss_bcs it misses in every stop, as at ss_cold.
-- The hold row has no figure at any crossing. At ss_hot, ff_cold and ff_wcs the loop cannot lock to 100 ps, so the resume check cannot pass. At the three fast crossings the ring also stays stopped during the check, and at ff_hot_low this alone makes the resume recalibrate. At ss_bcs the simulation stopped.
+- The hold row has no figure at any crossing. At ss_hot, ff_cold and ff_wcs the loop cannot lock to 100 ps, so the resume check cannot pass. At the three fast crossings the ring also stays stopped during the check, and at ff_hot_low this alone makes the resume recalibrate. At ss_bcs the run stopped at reltol 2e-4, and at 1e-4 it locked at 105.9 ps, so the resume recalibrated there too.
 
 Every miss above stands in the pending list with its figure. No block was changed for the crossings.
 
