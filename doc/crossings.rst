@@ -317,6 +317,8 @@ The hold runs were read further from their waveforms with the procedures of the 
 
 At ff_hot_low the loop locks at 99.8 ps and vhold moves only from 821.1 mV to 819.6 mV over the 20 us hold, which at the measured slope is a drift of about 0.09 % (an estimate from the slope, not a figure of the deck). Still the resume recalibrates, because the ring does not run during the check at any of the three fast crossings. Phase 0 stays near VDD, so the check counts no period. The hold deck saves no node of the bias or the gate, so the cause is not found.
 
+The same reading of the hold deck at ff_hot (`signoff sim signoff/tdc.toml hold --corner ff_hot --samples 0 -j 1 --out build/signoff/crossings_hold_ff_hot`) gives a lock at 73.6 ps and no ring edge during the check either, with phase 0 between 1.00 and 1.39 V. The stopped ring at the resume is therefore not new at the crossings. It shows at every fast point where the hold deck was run, At the slow crossings the ring runs in the check, and a lock at 106.6 ps (ss_hot) or 105.9 ps (ss_bcs) gives about 60 periods in the 51.2 ns measurement, below the 62 that the check accepts.
+
 Blocks at each crossing
 -----------------------
 

@@ -95,8 +95,8 @@ Block crossings
 
 These figures come from `make crossings`, the stage, startup, cpbuf, ring and hold benches run once at each crossing through signoff/crossings/tdc.toml on the schematic netlists. No block was changed for them.
 
-- The stage bench shows 12.5 mV of hysteresis at ss_hot (ss, 1.08 V, 85 C) and 15 mV at ss_bcs (ss, 1.08 V, -20 C, passives bcs), where ss_cold shows none. ss_bcs differs from ss_cold only in its passives, and a DC sweep does not see the capacitors, so the change comes through the bias resistors and the floor current they set. The cause is not analysed further and the rows are open.
+- The stage bench shows 12.5 mV of hysteresis at ss_hot (ss, 1.08 V, 85 C) and 15 mV at ss_bcs (ss, 1.08 V, -20 C, passives bcs), where ss_cold shows none. ss_bcs differs from ss_cold only in its passives, and a DC sweep does not see the capacitors, so the change comes through the bias resistors and the floor current they set. At the balanced input the stage bench draws 71.9 uA from VDD at ss_cold, 85.2 uA at ss_bcs and 106.6 uA at ss_hot (operating points of scratch copies of the bench's decks), so the hysteresis comes with a higher floor current, not a lower one. The cause is not analysed further and the rows are open.
 - The startup bench counts no periods at ss_hot or ss_bcs. Phase 0 stays at VDD after release, for 55 ns at ss_hot and for the whole 60 ns at ss_bcs, as at ss_cold.
 - The ring deck reaches 100 ps only at ff_hot_low, and there with a slope of 0.059 %/mV at the lock point. At the slow crossings the top of the range gives 103.8 and 104.4 ps, at ff_cold and ff_wcs the floor gives 90.5 and 77.6 ps. This is the range problem of the corners, which the crossings make no smaller.
-- In the hold bench at ff_cold, ff_hot_low and ff_wcs the ring makes no edge while the logic checks the held voltage after the 20 us power-down, and phase 0 stays near VDD. At ff_hot_low the loop had locked at 99.8 ps and vhold had moved only 1.5 mV, so the resume recalibrated for this reason alone. The deck saves no node of the bias or the gate, and the cause is open.
+- In the hold bench at ff_cold, ff_hot_low and ff_wcs the ring makes no edge while the logic checks the held voltage after the 20 us power-down, and phase 0 stays near VDD. At ff_hot_low the loop had locked at 99.8 ps and vhold had moved only 1.5 mV, so the resume recalibrated for this reason alone. The hold deck at ff_hot shows the same, a lock at 73.6 ps and no ring edge during the check. The deck saves no node of the bias or the gate, and the cause is open.
 - At ss_bcs ngspice stopped the hold run with 'Timestep too small' at 0.880 us, during the calibration. A scratch run with reltol 1e-4 in place of 2e-4 ran to the end, locked at 105.9 ps and recalibrated at the resume. The crossings keep the sign-off's options, so `make crossings` still fails on that run.
