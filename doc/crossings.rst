@@ -40,7 +40,7 @@ The three corners of the sign-off pair slow transistors with low supply and cold
 Running them
 ------------
 
-The configuration signoff/crossings/tdc.toml includes signoff/tdc.toml and adds the five crossings as corners, so the crossings use the same cells, models and simulator options as the sign-off. It sits in a folder of its own because the signoff target of the Makefile runs every signoff/*.toml and would otherwise pick it up in CI. `make crossings` runs, after the build, each bench once at each crossing with
+The configuration signoff/crossings/tdc.toml includes signoff/tdc.toml and adds the five crossings as corners, so the crossings use the same cells, models and simulator options as the sign-off. It sits in a folder of its own because the signoff target of the Makefile runs every `signoff/*.toml` and would otherwise pick it up in CI. `make crossings` runs, after the build, each bench once at each crossing with
 
 ::
 
@@ -337,3 +337,5 @@ Not run
 
 - The tdc and power benches are whole-circuit runs and were not run at the crossings, so the LSB after calibration, the conversions, the open-loop LSB at the preset and the power are not known there.
 - The mismatch samples of the stage bench were left out (`--samples 0`).
+- The hold run at ss_bcs did not finish with the sign-off's options, so `make crossings` ends with an error on it until that run passes. Its figures above come from the scratch run at reltol 1e-4.
+- Neither the crossing runs nor the scratch reads of the hold deck look at the nodes of the bias or the gate, so the causes of the misses are not found.
