@@ -51,7 +51,7 @@ and keeps what it prints in build/crossings/BENCH/CROSSING.log. The benches are 
 Figures
 -------
 
-The corner columns repeat the figures of the last CI run and of the ring deck at the corners. An empty corner cell is a figure that was not recorded there. "none" means the bench's measure found nothing to count.
+The corner columns repeat the figures of the last CI run and of the ring deck at the corners. An empty corner cell is a figure that was not recorded there. "none" means that the bench's measure found nothing to count, or in the hold row that the measurement rejected the run (see the notes).
 
 .. list-table::
    :header-rows: 1
