@@ -1,5 +1,6 @@
 CELLS    := stage bias tap schmitt latch tspc gate cp cpbuf hold
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM    := build/cosim/tdc_cosim.so
 CONFIG   := signoff/tdc.toml
@@ -7,10 +8,10 @@ CONFIG   := signoff/tdc.toml
 export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
-.PHONY: all build netlists cosim stimulus tdc test unit signoff pending clean
+.PHONY: all build netlists layout cosim stimulus tdc test unit signoff pending clean picture
 all: build tdc
 
-build: netlists cosim stimulus
+build: netlists layout cosim stimulus
 
 netlists: $(NETLISTS)
 
@@ -21,6 +22,18 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $*.raw.spice $< >$(@D)/$*.log 2>&1
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice >$@
 	rm -f $(@D)/$*.raw.spice
+
+# LAYOUT
+# Magic keeps running after a Tcl error in batch, so a missing GDS is what marks the failure.
+build/layout/core.gds: layout/core.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+layout: build/layout/core.gds
+
+picture: build/layout/core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/core.png
 
 # LOGIC FOR D_COSIM
 # vlnggen names its library after a .v source; with .sv sources it writes .so, renamed here.

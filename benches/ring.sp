@@ -7,6 +7,7 @@ ring: LSB against vhold, lock point, release offset, stage skew and freeze of th
 .include ../build/netlist/gate.spice
 .include ../build/netlist/latch.spice
 .include ../build/netlist/tspc.spice
+.include ../spice/mirror.spice
 .include ../spice/ring.spice
 .include ../spice/counter.spice
 .include sg13g2_stdcell.spice

@@ -3,6 +3,7 @@
 .include ../build/netlist/stage.spice
 .include ../build/netlist/tap.spice
 .include ../build/netlist/bias.spice
+.include ../spice/mirror.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -11,6 +12,7 @@ ren vdd en 1k
 renb enb 0 1k
 rpre pre 0 1k
 xbias vhold en enb pre vbp vbn icp ibuf vpre vdd 0 bias
+xmirror vbp vbn en enb vdd 0 mirror
 xicp icp icp 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xibuf ibuf ibuf 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 

@@ -4,6 +4,7 @@
 .include ../build/netlist/tap.spice
 .include ../build/netlist/schmitt.spice
 .include ../build/netlist/bias.spice
+.include ../spice/mirror.spice
 .include ../spice/ring.spice
 .include sg13g2_stdcell.spice
 

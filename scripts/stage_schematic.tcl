@@ -7,32 +7,26 @@ set devices {}
 foreach {side out in cross} {p outp inn outn n outn inp outp} {
     set tag [string toupper $side]
     lappend devices \
-        [list M${tag}1 pmos tpa$side vbp VDD VDD 24u 0.13u "PMOS tail of $out alone"] \
-        [list M${tag}2 pmos tp$side runb tpa$side VDD 12u 0.13u "steer to the stage"] \
-        [list M${tag}3 pmos dp$side run tpa$side VDD 12u 0.13u "steer to the dummy at stop"] \
-        [list M${tag}4 nmos dp$side dp$side VSS VSS 2u 0.13u "dummy near the tail level"] \
-        [list M${tag}5 nmos tna$side vbn VSS VSS 16u 0.13u "NMOS tail of $out alone"] \
-        [list M${tag}6 nmos tn$side run tna$side VSS 8u 0.13u "steer to the stage"] \
-        [list M${tag}7 nmos dn$side runb tna$side VSS 8u 0.13u "steer to the dummy at stop"] \
-        [list M${tag}8 pmos dn$side dn$side VDD VDD 4u 0.13u "dummy near the tail level"] \
-        [list M${tag}9 pmos $out $in tp$side VDD 4u 0.13u "delay inverter, sized for ss_cold"] \
-        [list M${tag}10 nmos $out $in tn$side VSS 2u 0.13u ""] \
-        [list M${tag}11 pmos $out $cross tp$side VDD 0.4u 0.13u "pair, 1/10 of the delay inverter"] \
-        [list M${tag}12 nmos $out $cross tn$side VSS 0.2u 0.13u ""] \
-        [list M${tag}13 pmos $out $out lp$side VDD 0.6u 0.13u "diode load, on only while the input is low"] \
-        [list M${tag}15 pmos lp$side $in tp$side VDD 1u 0.13u ""] \
-        [list M${tag}14 nmos $out $out ln$side VSS 0.3u 0.13u "diode load, on only while the input is high"] \
-        [list M${tag}16 nmos ln$side $in tn$side VSS 0.5u 0.13u ""]
+        [list M${tag}1 pmos tpa$side vbp VDD VDD 24u 0.13u 8 "PMOS tail of $out alone"] \
+        [list M${tag}2 pmos tp$side runb tpa$side VDD 12u 0.13u 4 "steer to the stage"] \
+        [list M${tag}3 pmos dp$side run tpa$side VDD 12u 0.13u 4 "steer to the dummy at stop"] \
+        [list M${tag}4 nmos dp$side dp$side VSS VSS 2u 0.13u 1 "dummy near the tail level"] \
+        [list M${tag}5 nmos tna$side vbn VSS VSS 16u 0.13u 8 "NMOS tail of $out alone"] \
+        [list M${tag}6 nmos tn$side run tna$side VSS 8u 0.13u 4 "steer to the stage"] \
+        [list M${tag}7 nmos dn$side runb tna$side VSS 8u 0.13u 4 "steer to the dummy at stop"] \
+        [list M${tag}8 pmos dn$side dn$side VDD VDD 4u 0.13u 2 "dummy near the tail level"] \
+        [list M${tag}9 pmos $out $in tp$side VDD 4u 0.13u 2 "delay inverter, sized for ss_cold"] \
+        [list M${tag}10 nmos $out $in tn$side VSS 2u 0.13u 1 ""] \
+        [list M${tag}11 pmos $out $cross tp$side VDD 0.4u 0.13u 1 "pair, 1/10 of the delay inverter"] \
+        [list M${tag}12 nmos $out $cross tn$side VSS 0.2u 0.13u 1 ""] \
+        [list M${tag}13 pmos $out $out lp$side VDD 0.6u 0.13u 1 "diode load, on only while the input is low"] \
+        [list M${tag}15 pmos lp$side $in tp$side VDD 1u 0.13u 1 ""] \
+        [list M${tag}14 nmos $out $out ln$side VSS 0.3u 0.13u 1 "diode load, on only while the input is high"] \
+        [list M${tag}16 nmos ln$side $in tn$side VSS 0.5u 0.13u 1 ""]
 }
 lappend devices \
-    [list MR1 pmos outp rstb VDD VDD 3u 0.13u "reset outp high"] \
-    [list MR2 nmos outn rst VSS VSS 2u 0.13u "reset outn low"] \
-    [list C1 cap outp VSS {} {} 2f {} "wire estimate"] \
-    [list C2 cap outn VSS {} {} 2f {} ""] \
-    [list C3 cap tpp VSS {} {} 1f {} ""] \
-    [list C4 cap tnp VSS {} {} 1f {} ""] \
-    [list C5 cap tpn VSS {} {} 1f {} ""] \
-    [list C6 cap tnn VSS {} {} 1f {} ""]
+    [list MR1 pmos outp rstb VDD VDD 3u 0.13u 1 "reset outp high"] \
+    [list MR2 nmos outn rst VSS VSS 2u 0.13u 1 "reset outn low"]
 
 # SCHEMATIC
 # Every device stands alone with a label on each pin, five to a column.
@@ -48,25 +42,19 @@ set label 0
 set column 0
 set row 0
 foreach device $devices {
-    lassign $device name type d g s b w l note
+    lassign $device name type d g s b w l fingers note
     set x [expr {$column * 300}]
     set yy [expr {$row * 200 - 400}]
-    if {$type eq "cap"} {
-        puts $out "C {sg13g2_pr/cap_cpara.sym} $x $yy 0 0 {name=$name model=cparasitic C=$w spiceprefix=X}"
-        puts $out "C {lab_pin.sym} $x [expr {$yy - 30}] 0 0 {name=l[incr label] lab=$d}"
-        puts $out "C {lab_pin.sym} $x [expr {$yy + 30}] 0 0 {name=l[incr label] lab=$g}"
+    puts $out "C {sg13g2_pr/sg13_lv_$type.sym} $x $yy 0 0 {name=$name l=$l w=$w ng=$fingers m=1 model=sg13_lv_$type spiceprefix=X}"
+    if {$type eq "pmos"} {
+        lassign [list $s $d] top bottom
     } else {
-        puts $out "C {sg13g2_pr/sg13_lv_$type.sym} $x $yy 0 0 {name=$name l=$l w=$w ng=1 m=1 model=sg13_lv_$type spiceprefix=X}"
-        if {$type eq "pmos"} {
-            lassign [list $s $d] top bottom
-        } else {
-            lassign [list $d $s] top bottom
-        }
-        puts $out "C {lab_pin.sym} [expr {$x + 20}] [expr {$yy - 30}] 0 0 {name=l[incr label] lab=$top}"
-        puts $out "C {lab_pin.sym} [expr {$x - 20}] $yy 0 0 {name=l[incr label] lab=$g}"
-        puts $out "C {lab_pin.sym} [expr {$x + 20}] [expr {$yy + 30}] 0 0 {name=l[incr label] lab=$bottom}"
-        puts $out "C {lab_pin.sym} [expr {$x + 20}] $yy 0 0 {name=l[incr label] lab=$b}"
+        lassign [list $d $s] top bottom
     }
+    puts $out "C {lab_pin.sym} [expr {$x + 20}] [expr {$yy - 30}] 0 0 {name=l[incr label] lab=$top}"
+    puts $out "C {lab_pin.sym} [expr {$x - 20}] $yy 0 0 {name=l[incr label] lab=$g}"
+    puts $out "C {lab_pin.sym} [expr {$x + 20}] [expr {$yy + 30}] 0 0 {name=l[incr label] lab=$bottom}"
+    puts $out "C {lab_pin.sym} [expr {$x + 20}] $yy 0 0 {name=l[incr label] lab=$b}"
     if {$note ne ""} {
         puts $out "T {$note} [expr {$x + 40}] [expr {$yy + 10}] 0 0 0.2 0.2 {}"
     }

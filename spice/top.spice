@@ -1,5 +1,6 @@
 * tdc: ring, counter, latches, gate, pump and hold around the calibration logic
 
+.include mirror.spice
 .include ring.spice
 .include counter.spice
 

@@ -108,35 +108,6 @@ C {lab_pin.sym} 780 -200 0 0 {name=l62 lab=vhold}
 C {lab_pin.sym} 820 -170 0 0 {name=l63 lab=vbn}
 C {lab_pin.sym} 820 -200 0 0 {name=l64 lab=VDD}
 T {V->I, gate on the hold node} 840 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M16 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 70 0 0 {name=l65 lab=vbn}
-C {lab_pin.sym} 780 100 0 0 {name=l66 lab=vbn}
-C {lab_pin.sym} 820 130 0 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 820 100 0 0 {name=l68 lab=VSS}
-T {diode of vbn: 1/8 of an NMOS tail's width} 840 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=M17 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 70 0 0 {name=l69 lab=vbp}
-C {lab_pin.sym} 1080 100 0 0 {name=l70 lab=vbn}
-C {lab_pin.sym} 1120 130 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 1120 100 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M18 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -230 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 1080 -200 0 0 {name=l74 lab=vbp}
-C {lab_pin.sym} 1120 -170 0 0 {name=l75 lab=vbp}
-C {lab_pin.sym} 1120 -200 0 0 {name=l76 lab=VDD}
-T {diode of vbp: 1/6 of a PMOS tail's width} 1140 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 0 {name=l77 lab=vbn}
-C {lab_pin.sym} 1280 100 0 0 {name=l78 lab=enb}
-C {lab_pin.sym} 1320 130 0 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 1320 100 0 0 {name=l80 lab=VSS}
-T {park vbn} 1340 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -200 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -230 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 1280 -200 0 0 {name=l82 lab=en}
-C {lab_pin.sym} 1320 -170 0 0 {name=l83 lab=vbp}
-C {lab_pin.sym} 1320 -200 0 0 {name=l84 lab=VDD}
-T {park vbp} 1340 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -500 0 0 {name=M21 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1580 -500 0 0 {name=l86 lab=enb}

@@ -52,7 +52,3 @@ C {lab_pin.sym} 620 50 0 0 {name=l29 lab=y}
 C {lab_pin.sym} 580 80 0 0 {name=l30 lab=yb}
 C {lab_pin.sym} 620 110 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 80 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=y}
-C {lab_pin.sym} 800 30 0 0 {name=l34 lab=VSS}
-T {wire estimate} 830 0 0 0 0.2 0.2 {}

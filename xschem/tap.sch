@@ -19,7 +19,3 @@ C {lab_pin.sym} 20 50 0 0 {name=l5 lab=y}
 C {lab_pin.sym} -20 80 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 20 110 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 80 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=y}
-C {lab_pin.sym} 200 30 0 0 {name=l10 lab=VSS}
-T {wire estimate} 230 0 0 0 0.2 0.2 {}
