@@ -89,3 +89,14 @@ The figures below come from a scratch copy of the ring deck (ring, bias, gate, c
 - Closing the hold one dlygate4sd3 after smp (440 ps at tt, 585 ps at ss_cold, 366 ps at ff_hot) let the held ck0 and the count show the frozen ring: every conversion over a whole period read within 1.3 codes of the interval at ff_hot, and the position-6 misses went at tt and ss_cold. But the last ck0 edge then reaches the counter up to 1 ns after stop, and a carry through four TSPC bits takes 800 ps at tt and 1.32 ns at ss_cold, so the logic read the count mid-ripple at done, 32 to 64 codes low.
 - Clocking the counter through a gate (nor2b) instead of through the latch saved 210 to 370 ps, and done one dlygate4sd3 later (1.95 ns after stop at tt, 2.59 ns at ss_cold) let every carry from 7 to 8 settle. Done a further dlygate4sd1 later still left the carry from 15 to 16, through five bits, unsettled at ss_cold (three conversions near 13.55 ns read 0), and one conversion at tt read 8 low at the 15 to 16 edge. Done cannot move much later, since start falls 3 ns after stop in the decks and clears the counter. None of these was kept, and the count snapshot stays as it was: a later hold would need a counter whose carries settle well within done at every corner.
 - The encoder was changed instead. The held ck0 lags the latched position by up to four positions and never leads it, since it lags tap 0 through the Schmitt buffer and the hold latch, so ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap; the encoder now adds 8 there and never subtracts. Applied to the scratch deck's conversions with the hold at smp, every conversion over a whole period reads within 0.7 codes of the fitted line at tt, ss_cold and ff_hot. The tdc deck at tt (`signoff sim signoff/tdc.toml tdc --corner tt`, schematic netlists) then reads 6.17 and 6.20 ns 0.28 and 0.02 codes off, where the earlier rule read them 7.72 and 8.02 codes low, and the 3 ps steps across the count edge (6.336 to 6.348 ns) within 0.56 codes; the worst error is 0.626 codes.
+
+Ring core layout
+----------------
+
+The core (stages, parking devices, taps, Schmitt buffers and the starve mirror) is drawn by layout/core.tcl. The figures below come from `signoff sim` at tt on the schematic netlists before and after each change, and from `signoff extract signoff/ring.toml core` and `signoff sim signoff/ring.toml startup --corner tt` on the extracted core.
+
+- Fingering the wide devices moved the stage. With the tails, steering switches, diode loads and delay inverters split into 2 um and 3 um fingers (ng 2 to 8) and the mirror diodes into 0.5 um and 2 um fingers, the stage deck's hysteresis rose from 0.25 mV to 9 mV at tt and 164 mV at ss_cold (0.25 mV at ff_hot), and its worst mismatch sample at tt from 0.25 mV to 16.5 mV. The ring deck's range at tt moved from 64.4 to 125.2 ps to 59.4 to 132.7 ps (lock at vhold 771 mV instead of 746 mV, S 0.277 instead of 0.144 %/mV). The PSP model takes ng as the number of fingers and applies its narrow-width terms to w/ng, so a fingered device is a different device, and the extracted netlist has one device per finger anyway. The fingers of the stage alone gave 3 mV at tt and 165.5 mV at ss_cold, those of the mirror alone 0.25 mV and 0.5 mV. Wider fingers (6 um and 4 um tails, 1 um mirror diodes) gave 11 mV at tt, so the hysteresis sits on an edge that a few percent of tail current crosses. The schematic now carries the drawn fingers, and no_latch is open.
+- The first phase bus, eight tracks at 0.5 um pitch with each phase beside its complement, loaded every phase with 98 fF, of which 35 fF to its complement. The startup deck saw a 9.4 ns period at the floor at tt (6 rises in 60 ns). Putting the tracks in tap order, so a phase runs beside its neighbours and never its complement, and a 1 um pitch gave 62 fF and 9 periods. A 2 um pitch, and quiet tracks (run, runb, the reset line) between the output, cross and input tracks in each stage's channel, gave 56.8 fF per phase, equal within 0.2 fF over the eight phases, and 10 periods.
+- The estimated wire load of 2 fF per output is far from the drawn 57 fF. The startup deck counts 10 periods at tt on the extracted core against 29 on the schematic, and the ring deck's range at tt no longer reaches 100 ps (173 to 512 ps on the extracted core against 55 to 120 ps on the schematic, ring deck at tt). A bus of a quarter of the length needs a narrower stage, which is open.
+- KLayout found 114 Metal1 area errors (M1.d, 0.09 um2) on the via pads of 0.3 um and 0.6 um devices, whose contact strip and pad together cover only 0.078 um2. Each strip with a via now grows 0.36 um away from its gate row. A single-terminal track (en in the mirror) broke the Metal3 area rule (M3.d) until it was run on to the enb column.
+- signoff's LVS refused labels that sat in the top cell over metal drawn only in a subcell ("no label on a drawn shape of the top cell"). Every port label now has its own small pad in the top cell.

@@ -30,4 +30,4 @@ for (layer, datatype), colour in colours.items():
     node.dither_pattern = 0 if layer in (1, 31) else 5
     view.insert_layer(view.end_layers(), node)
 view.zoom_fit()
-view.save_image(png, width, width * 2 // 5)
+view.save_image(png, width, width * 3 // 10)

@@ -16,7 +16,9 @@ An 8-bit self-calibrating time-to-digital converter with a 100 ps LSB on IHP SG1
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by the sign-off tool with `signoff sim signoff/tdc.toml BENCH --corner CORNER`, and `signoff run` in CI recomputes the same deterministic runs. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim.
+Every figure below comes from the schematic netlists, simulated by the sign-off tool with `signoff sim signoff/tdc.toml BENCH --corner CORNER`, and `signoff run` in CI recomputes the same deterministic runs. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim.
+
+The ring core is now drawn in Magic (see the ring core layout note), and signoff/tdc.toml simulates its extracted netlist. The table below was taken on the schematic netlists before that, with single-finger devices and estimated wire loads. The figures of the extracted core stand in the ring core layout note and in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -67,21 +69,22 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: stage, bias, tap, schmitt, latch, tspc, gate, cp, cpbuf, hold |
-| spice/ | ring, counter and the top level tdc, hand-written SPICE above the leaf cells |
+| spice/ | core, mirror, ring, counter and the top level tdc, hand-written SPICE above the leaf cells |
+| layout/ | Magic script of the drawn ring core |
 | rtl/ | tdc_ctrl.sv and its single-vector wrapper for d_cosim |
 | benches/ | ngspice decks: tdc, hold, power, stage, startup, cpbuf, ring |
 | scripts/ | Tcl measurements of the decks' waveforms, the generator of the start/stop stimulus, and the generator of the stage schematic |
 | tests/ | tcltest cases of the measurements, the logic testbench, the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design failures |
+| signoff/ | the sign-off configurations of the converter and of the drawn ring core, the locked limits and the pending list |
+| doc/ | design review table, design failures and the ring core layout |
 
 ## Building and testing
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification over the corners. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its best figure and every part not built yet.
 
-It also needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, tclsh with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
+It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, tclsh with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
 
-- `make` netlists the schematics, builds the logic for d_cosim and runs the tdc deck at the typical corner.
+- `make` netlists the schematics, draws the ring core in Magic, builds the logic for d_cosim and runs the tdc deck at the typical corner. `make picture` redraws doc/core.png.
 - `make test` runs the Tcl measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command of CI (.ci/run).
 
 ## Run times
