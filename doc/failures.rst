@@ -116,3 +116,13 @@ These figures come from `make crossings`, the stage, startup, cpbuf, ring and ho
 - The ring deck reaches 100 ps only at ff_hot_low, and there with a slope of 0.059 %/mV at the lock point. At the slow crossings the top of the range gives 103.8 and 104.4 ps, at ff_cold and ff_wcs the floor gives 90.5 and 77.6 ps. This is the range problem of the corners, which the crossings make no smaller.
 - In the hold bench at ff_cold, ff_hot_low and ff_wcs the ring makes no edge while the logic checks the held voltage after the 20 us power-down, and phase 0 stays near VDD. At ff_hot_low the loop had locked at 99.8 ps and vhold had moved only 1.5 mV, so the resume recalibrated for this reason alone. The hold deck at ff_hot shows the same, a lock at 73.6 ps and no ring edge during the check. The deck saves no node of the bias or the gate, and the cause is open.
 - At ss_bcs ngspice stopped the hold run with 'Timestep too small' at 0.880 us, during the calibration. A scratch run with reltol 1e-4 in place of 2e-4 ran to the end, locked at 105.9 ps and recalibrated at the resume. The crossings keep the sign-off's options, so `make crossings` still fails on that run.
+Ring core layout
+----------------
+
+The core (stages, parking devices, taps, Schmitt buffers and the starve mirror) is drawn by layout/core.tcl. The figures below come from `signoff sim` at tt on the schematic netlists before and after each change, and from `signoff extract signoff/ring.toml core` and `signoff sim signoff/ring.toml startup --corner tt` on the extracted core.
+
+- Fingering the wide devices moved the stage. With the tails, steering switches, diode loads and delay inverters split into 2 um and 3 um fingers (ng 2 to 8) and the mirror diodes into 0.5 um and 2 um fingers, the stage deck's hysteresis rose from 0.25 mV to 9 mV at tt and 164 mV at ss_cold (0.25 mV at ff_hot), and its worst mismatch sample at tt from 0.25 mV to 16.5 mV. The ring deck's range at tt moved from 64.4 to 125.2 ps to 59.4 to 132.7 ps (lock at vhold 771 mV instead of 746 mV, S 0.277 instead of 0.144 %/mV). The PSP model takes ng as the number of fingers and applies its narrow-width terms to w/ng, so a fingered device is a different device, and the extracted netlist has one device per finger anyway. The fingers of the stage alone gave 3 mV at tt and 165.5 mV at ss_cold, those of the mirror alone 0.25 mV and 0.5 mV. Wider fingers (6 um and 4 um tails, 1 um mirror diodes) gave 11 mV at tt, so the hysteresis sits on an edge that a few percent of tail current crosses. The schematic keeps single fingers, so no_latch is still judged on the device that the stage was sized with, and LVS matches the drawn fingers to it after merging parallel devices. The extracted core carries the drawn fingers, which is one more reason why the tdc configuration does not simulate it yet.
+- The first phase bus, eight tracks at 0.5 um pitch with each phase beside its complement, loaded every phase with 98 fF, of which 35 fF to its complement. The startup deck saw a 9.4 ns period at the floor at tt (6 rises in 60 ns). Putting the tracks in tap order, so a phase runs beside its neighbours and never its complement, and a 1 um pitch gave 62 fF and 9 periods. A 2 um pitch, and quiet tracks (run, runb, the reset line) between the output, cross and input tracks in each stage's channel, gave 56.8 fF per phase, equal within 0.2 fF over the eight phases, and 10 periods.
+- The estimated wire load of 2 fF per output is far from the drawn 57 fF. The startup deck counts 10 periods at tt on the extracted core against 29 on the schematic, and the ring deck's range at tt no longer reaches 100 ps (173 to 512 ps on the extracted core against 55 to 120 ps on the schematic, ring deck at tt). A bus of a quarter of the length needs a narrower stage, which is open.
+- KLayout found 114 Metal1 area errors (M1.d, 0.09 um2) on the via pads of 0.3 um and 0.6 um devices, whose contact strip and pad together cover only 0.078 um2. Each strip with a via now grows 0.36 um away from its gate row. A single-terminal track (en in the mirror) broke the Metal3 area rule (M3.d) until it was run on to the enb column.
+- signoff's LVS refused labels that sat in the top cell over metal drawn only in a subcell ("no label on a drawn shape of the top cell"). Every port label now has its own small pad in the top cell.

@@ -26,13 +26,7 @@ foreach {side out in cross} {p outp inn outn n outn inp outp} {
 }
 lappend devices \
     [list MR1 pmos outp rstb VDD VDD 3u 0.13u "reset outp high"] \
-    [list MR2 nmos outn rst VSS VSS 2u 0.13u "reset outn low"] \
-    [list C1 cap outp VSS {} {} 2f {} "wire estimate"] \
-    [list C2 cap outn VSS {} {} 2f {} ""] \
-    [list C3 cap tpp VSS {} {} 1f {} ""] \
-    [list C4 cap tnp VSS {} {} 1f {} ""] \
-    [list C5 cap tpn VSS {} {} 1f {} ""] \
-    [list C6 cap tnn VSS {} {} 1f {} ""]
+    [list MR2 nmos outn rst VSS VSS 2u 0.13u "reset outn low"]
 
 # SCHEMATIC
 # Every device stands alone with a label on each pin, five to a column.
@@ -51,22 +45,16 @@ foreach device $devices {
     lassign $device name type d g s b w l note
     set x [expr {$column * 300}]
     set yy [expr {$row * 200 - 400}]
-    if {$type eq "cap"} {
-        puts $out "C {sg13g2_pr/cap_cpara.sym} $x $yy 0 0 {name=$name model=cparasitic C=$w spiceprefix=X}"
-        puts $out "C {lab_pin.sym} $x [expr {$yy - 30}] 0 0 {name=l[incr label] lab=$d}"
-        puts $out "C {lab_pin.sym} $x [expr {$yy + 30}] 0 0 {name=l[incr label] lab=$g}"
+    puts $out "C {sg13g2_pr/sg13_lv_$type.sym} $x $yy 0 0 {name=$name l=$l w=$w ng=1 m=1 model=sg13_lv_$type spiceprefix=X}"
+    if {$type eq "pmos"} {
+        lassign [list $s $d] top bottom
     } else {
-        puts $out "C {sg13g2_pr/sg13_lv_$type.sym} $x $yy 0 0 {name=$name l=$l w=$w ng=1 m=1 model=sg13_lv_$type spiceprefix=X}"
-        if {$type eq "pmos"} {
-            lassign [list $s $d] top bottom
-        } else {
-            lassign [list $d $s] top bottom
-        }
-        puts $out "C {lab_pin.sym} [expr {$x + 20}] [expr {$yy - 30}] 0 0 {name=l[incr label] lab=$top}"
-        puts $out "C {lab_pin.sym} [expr {$x - 20}] $yy 0 0 {name=l[incr label] lab=$g}"
-        puts $out "C {lab_pin.sym} [expr {$x + 20}] [expr {$yy + 30}] 0 0 {name=l[incr label] lab=$bottom}"
-        puts $out "C {lab_pin.sym} [expr {$x + 20}] $yy 0 0 {name=l[incr label] lab=$b}"
+        lassign [list $d $s] top bottom
     }
+    puts $out "C {lab_pin.sym} [expr {$x + 20}] [expr {$yy - 30}] 0 0 {name=l[incr label] lab=$top}"
+    puts $out "C {lab_pin.sym} [expr {$x - 20}] $yy 0 0 {name=l[incr label] lab=$g}"
+    puts $out "C {lab_pin.sym} [expr {$x + 20}] [expr {$yy + 30}] 0 0 {name=l[incr label] lab=$bottom}"
+    puts $out "C {lab_pin.sym} [expr {$x + 20}] $yy 0 0 {name=l[incr label] lab=$b}"
     if {$note ne ""} {
         puts $out "T {$note} [expr {$x + 40}] [expr {$yy + 10}] 0 0 0.2 0.2 {}"
     }
