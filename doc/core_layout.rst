@@ -20,7 +20,7 @@ We draw the core with layout/core.tcl, which Magic runs in batch from `make layo
 Fingers
 -------
 
-The wide devices are drawn in fingers, and the schematics carry the same ng.
+The wide devices are drawn in fingers. The schematics keep single fingers of the same total width, which LVS matches after merging the parallel fingers. With the schematics fingered to match, the stage deck showed 9 mV of hysteresis at tt and 164 mV at ss_cold, because the model applies its narrow-width terms per finger, so the stage stays judged on the single-finger devices it was sized with, and the extracted core carries the drawn fingers.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ Ports
 Results
 -------
 
-We judge the core with `signoff run signoff/ring.toml` (DRC, LVS, extraction, start-up at three corners and the planted tap fault) and simulate it inside the converter through signoff/tdc.toml, which lists it with its layout. The ring and tdc figures come from `signoff sim signoff/tdc.toml BENCH --corner tt`, on the extracted core and with `--schematic`, where the schematic carries the drawn fingers and no wire loads.
+We judge the core alone with `signoff run signoff/ring.toml` (DRC, LVS, extraction, start-up at three corners and the planted tap fault). The converter's configuration, signoff/tdc.toml, still simulates the core's schematic, because the extracted core misses rows that the schematic meets. The ring and tdc figures below come from `signoff sim signoff/tdc.toml BENCH --corner tt` with the core listed with its layout, on the extracted core and with `--schematic`, in a working copy where the schematic carried the drawn fingers and no wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -149,4 +149,4 @@ We judge the core with `signoff run signoff/ring.toml` (DRC, LVS, extraction, st
      - 100.0 ps, -0.03, 0.63 before the fingers
      - tdc
 
-The phase loads are equal to 0.2 fF, but at 57 fF each they are far above the 2 fF estimate, and the ring cannot reach 100 ps at tt. The fingers also brought back the stage's DC hysteresis (9 mV at tt, 164 mV at ss_cold). Both stand in signoff/pending.
+The phase loads are equal to 0.2 fF, but at 57 fF each they are far above the 2 fF estimate, and the ring cannot reach 100 ps at tt. The fingers also brought back the stage's DC hysteresis in the model (9 mV at tt, 164 mV at ss_cold). The core needs a phase bus of about a quarter of this length, and so a narrower stage, before the converter can be simulated on it. Both stand in signoff/pending (ring_layout).

@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - The halving search has no overlap. With the preset near lock, six down steps meant to total 161 mV give 145 mV with the down current 10 % low, and vhold ends 19 mV high (2.8 to 5.6 % of LSB).
      - blocks lsb
-     - The W = 2 step and the full-current W = 1/2 step are repeated as correction steps (23 more cycles, 883 ns in all).
-     - logic testbench; a tdc run with the pump currents mismatched is pending
+     - The W = 2 step and the full-current W = 1/2 step are repeated as correction steps. The search runs eight steps from W = 8 and locks in 112 reference cycles (715 ns in the tdc deck).
+     - logic testbench; tdc deck at tt with the pump's up or down current 10 % strong (`make pump-mismatch`): LSB 99.85 and 99.78 ps, within 0.22 codes at 10 ns, recorded in the note on runs outside CI
    * - R2
      - If leakage moves the held LSB by 6 %, the warm-resume check fails, the logic recalibrates, and the hold deck measures the recalibrated LSB as about 0 % drift.
      - hides a failed hold_drift
@@ -140,13 +140,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F8
      - A preset through the V->I in diode connection settles with a time constant of about 67 ns on 10 pF.
      - blocks lsb and lock_time
-     - Not fixed yet.
-     - tdc deck (lsb_preset_ps); pending (preset_tracking)
+     - The preset drives vhold from a replica of four times the V->I. It still settles with about 22 to 25 ns at tt, because the hold's T-switches carry half the time constant, and a replica of twice the size cut that only to about 19 ns. vhold moves 21 mV in the preset's last two cycles at tt, well within the search's reach of 181 mV. Open.
+     - tdc deck (lsb_preset_ps, vhold_preset_mv, preset_settle_mv); pending (preset_tracking)
    * - F9
      - The LSB's slope S against vhold cannot be held within 0.15 to 0.30 %/mV over corners.
      - blocks lsb
-     - The ring deck measures S at each corner. The pulse widths do not follow it yet.
-     - ring deck (slope_pct_per_mv); pending
+     - The ring deck measures S at each corner, 0.144 %/mV at tt and 0.126 to 0.167 %/mV over ten mismatch samples there. The eight steps run from W = 8 at every corner, and the widths do not follow S where the lock point lies outside the starve range (ss_cold, ff_hot).
+     - ring deck (slope_pct_per_mv); `make ring-mismatch`; pending (step_widths_on_slope)
    * - F10
      - A decoupling capacitor that holds a cut tail's kick to 1 mV settles in about 18 ns, far beyond the 2 ns re-arm time.
      - blocks interval_10ns

@@ -126,3 +126,12 @@ The core (stages, parking devices, taps, Schmitt buffers and the starve mirror) 
 - The estimated wire load of 2 fF per output is far from the drawn 57 fF. The startup deck counts 10 periods at tt on the extracted core against 29 on the schematic, and the ring deck's range at tt no longer reaches 100 ps (173 to 512 ps on the extracted core against 55 to 120 ps on the schematic, ring deck at tt). A bus of a quarter of the length needs a narrower stage, which is open.
 - KLayout found 114 Metal1 area errors (M1.d, 0.09 um2) on the via pads of 0.3 um and 0.6 um devices, whose contact strip and pad together cover only 0.078 um2. Each strip with a via now grows 0.36 um away from its gate row. A single-terminal track (en in the mirror) broke the Metal3 area rule (M3.d) until it was run on to the enb column.
 - signoff's LVS refused labels that sat in the top cell over metal drawn only in a subcell ("no label on a drawn shape of the top cell"). Every port label now has its own small pad in the top cell.
+
+Eight calibration steps
+-----------------------
+
+The search now runs eight steps from W = 8 (112 reference cycles), as the preset within 15 % would allow. The figures come from the tdc deck (`signoff sim signoff/tdc.toml tdc --corner CORNER`, schematic netlists, before the latch was redrawn).
+
+- At tt the lock takes 714.8 ns and the LSB is 100.14 ps (99.97 ps with nine steps), with the 10 ns interval 0.14 codes off and the worst conversion 0.65 codes off. The tdc run took 12.6 minutes against 17.4 before, since the conversions now start at 1000 ns.
+- At ss_cold the LSB after calibration is 127.6 ps, against 114.6 ps with nine steps from W = 16. The preset lands at 177 ps there, and the shorter search moves vhold only from 459 mV to 345 mV. The row was missed with both searches, because the ring reaches only about 108 ps at the top of its range, and the eight steps were kept for the shorter lock. At ff_hot the LSB stays 73.5 ps, at the floor of the range.
+- The stage deck over ten mismatch samples at ss_cold (`signoff sim signoff/tdc.toml stage --corner tt,ss_cold,ff_hot`, which draws the samples at each listed corner) gives up to 90.5 mV of hysteresis, 4 samples above 5 mV, where tt and ff_hot stay at 0.25 mV in all ten. The row no_latch_mismatch is judged at tt only and is met, but the stage's margin against latching at ss_cold is small under mismatch.
