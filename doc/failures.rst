@@ -132,7 +132,7 @@ Eight calibration steps
 
 The search now runs eight steps from W = 8 (112 reference cycles), as the preset within 15 % would allow. The figures come from the tdc deck (`signoff sim signoff/tdc.toml tdc --corner CORNER`, schematic netlists, before the latch was redrawn).
 
-- At tt the lock takes 714.8 ns and the LSB is 100.14 ps (99.97 ps with nine steps), with the 10 ns interval 0.14 codes off and the worst conversion 0.65 codes off. The tdc run took 12.6 minutes against 17.4 before, since the conversions now start at 1000 ns.
+- At tt the lock takes 714.8 ns and the LSB is 100.14 ps (99.97 ps with nine steps), with the 10 ns interval 0.14 codes off and the worst conversion 0.65 codes off. The conversions now start at 1000 ns instead of 1200 ns, which shortens every long run by 200 ns of running ring.
 - At ss_cold the LSB after calibration is 127.6 ps, against 114.6 ps with nine steps from W = 16. The preset lands at 177 ps there, and the shorter search moves vhold only from 459 mV to 345 mV. The row was missed with both searches, because the ring reaches only about 108 ps at the top of its range, and the eight steps were kept for the shorter lock. At ff_hot the LSB stays 73.5 ps, at the floor of the range.
 
 Stage mismatch at ss_cold
