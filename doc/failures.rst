@@ -139,3 +139,9 @@ Stage mismatch at ss_cold
 -------------------------
 
 - The stage deck over ten mismatch samples at ss_cold (`signoff sim signoff/tdc.toml stage --corner tt,ss_cold,ff_hot`, which draws the samples at each listed corner) gives up to 90.5 mV of hysteresis, 4 samples above 5 mV, where tt and ff_hot stay at 0.25 mV in all ten. The row no_latch_mismatch is judged at tt only and is met, but the stage's margin against latching at ss_cold is small under mismatch.
+
+Latch current in power-down
+---------------------------
+
+- The first `.ci/run` with the redrawn latch read 813.6 uA of power-down current at tt (power deck, limit 200 nA), against 78.3 nA just before the latch was merged (`signoff sim signoff/tdc.toml power --corner tt`). smp followed runb, which is high in power-down, so all eight latches sat in evaluation with their inputs parked at VDD, and each input pair's tail drew about 100 uA through the side of the core that had gone high. The latch deck did not show it, because it measures decisions, not supply current.
+- smp now comes from an and2 of runb and en in the gate, so the latches are equalized with their tails off in power-down. A latch still draws that current while smp is high after each stop (about 3 ns per conversion, 6.4 ns per calibration measurement), which the run_power row does not see, since its window lies inside a conversion. A latch that cuts its input pairs once it has decided is open.

@@ -64,9 +64,11 @@ C {lab_pin.sym} 840 50 0 0 {name=l31 sig_type=std_logic lab=run}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 800 120 0 0 {name=x11 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 760 120 0 0 {name=l32 sig_type=std_logic lab=r0}
 C {lab_pin.sym} 840 120 0 0 {name=l34 sig_type=std_logic lab=runb}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 600 250 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 560 250 0 0 {name=l35 sig_type=std_logic lab=runb}
-C {lab_pin.sym} 640 250 0 0 {name=l36 sig_type=std_logic lab=halt_d}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 600 250 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 540 230 0 0 {name=l35 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 270 0 0 {name=l33 sig_type=std_logic lab=runb}
+C {lab_pin.sym} 660 250 0 0 {name=l36 sig_type=std_logic lab=halt_d}
+T {smp low in power-down: an evaluating latch draws about 100 uA from its parked inputs} 560 290 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_8.sym} 800 250 0 0 {name=x13 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 760 250 0 0 {name=l37 sig_type=std_logic lab=halt_d}
 C {lab_pin.sym} 840 250 0 0 {name=l38 sig_type=std_logic lab=smp}
