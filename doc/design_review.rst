@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F1
      - Conversions read 2.03 codes high at tt and 5.22 at ff_hot, because the ring's first periods after release ran fast (790 ps settling to 818 ps at tt) and a short conversion holds that whole gain.
      - blocks function_tt, function, interval_10ns
-     - Tails steer into a dummy branch at stop, vbp and vbn carry 4 pF each from a V->I scaled by four, and run and runb are driven by x16 cells so the ring does not coast. The tdc deck prints the offset and gain of a line through its conversions: +0.49 codes and 0.995 at tt, +2.25 codes at ss_cold and -0.75 codes at ff_hot, where the LSB is out of range (tdc deck, schematic).
+     - Tails steer into a dummy branch at stop, vbp and vbn carry 4 pF each from a V->I scaled by four, and run and runb are driven by x16 cells so the ring does not coast. The tdc deck prints the offset and gain of a line through its conversions: +0.45 codes and 1.000 at tt, +1.66 codes at ss_cold and -0.87 codes at ff_hot, where the LSB is out of range (tdc deck, schematic, last `.ci/run`).
      - ring deck (offset_ps, first_dev_pct), tdc deck (offset_codes, gain), rows function_tt, function, interval_10ns
    * - F2
      - The stage latched at DC at the floor (76 mV at tt, 321 mV at ss_cold), and diode loads on shared tails joined the outputs at stop so the ring did not freeze.
@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F6
      - Long runs took 22 to 38 minutes of CPU and CI 39 minutes on 8 cores.
      - misses the CI aim
-     - Runs are timed and recorded. In the last `.ci/run` the five long runs took 13.0 to 24.2 minutes, 92.9 in all, and CI 1480 s on 8 cores, within its aim; the tdc and hold runs at ff_hot stay above 20 minutes. The conversion set and the lock are not cut.
+     - Runs are timed and recorded. The lock now takes 112 cycles and the conversions start at 1000 ns. In the last `.ci/run` the five long runs took 12.0 to 21.7 minutes, 85.0 in all, and CI 1454 s on 8 cores, within its aim; the tdc and hold runs at ff_hot stay above 20 minutes. The conversion set is not cut.
      - README run times; pending (cpu_time)
    * - F7
      - The fault stage_sizes_exchanged could not turn no_latch from pass to fail while no_latch already failed.
@@ -160,5 +160,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F12
      - With the shorter lock each long run still takes 19 to 33 minutes and CI overruns its 30 minute aim.
      - misses the CI aim
-     - The slowest corner is timed and recorded against the aim: tdc at ff_hot, 24.2 minutes in the last `.ci/run`.
+     - The slowest corner is timed and recorded against the aim: hold at ff_hot, 21.7 minutes in the last `.ci/run`, and tdc at ff_hot, 21.4 minutes.
      - README run times; pending (cpu_time)

@@ -16,31 +16,32 @@ An 8-bit self-calibrating time-to-digital converter with a 100 ps LSB on IHP SG1
 
 ## Results
 
-Every figure below comes from the schematic netlists, simulated by the sign-off tool with `signoff sim signoff/tdc.toml BENCH --corner CORNER`, and `signoff run` in CI recomputes the same deterministic runs. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim.
+The figures below come from the last `.ci/run` in a fresh clone, that is `signoff run` on signoff/tdc.toml and signoff/ring.toml, which ended SIGNOFF OPEN. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim. The converter's rows are judged on the schematic netlists, with the ring core's schematic, because the drawn core still misses rows that the schematic meets (see the ring core layout note). Only ring_startup of the drawn core is judged on its extracted netlist, so the lsb row, which the specification takes on the extracted core, stands on the schematic for now. `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any of these runs.
 
-The ring core is now drawn in Magic (see the ring core layout note), and signoff/tdc.toml simulates its extracted netlist. The table below was taken on the schematic netlists before that, with single-finger devices and estimated wire loads. The figures of the extracted core stand in the ring core layout note and in signoff/pending.
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| LSB after calibration | 96 to 104 ps | 99.68 | 128.04 | 74.47 | schematic | tdc | missed at ss_cold and ff_hot |
+| Enable to lock | at most 1000 ns | 714.8 | 714.8 | 714.8 | schematic | tdc | met |
+| 10.0 ns interval against 10 ns / LSB | within 1 code | +0.68 | +1.90 | -0.29 | schematic | tdc | missed at ss_cold |
+| Worst conversion error, typical corner | at most 1 code | 0.800 | | | schematic | tdc | met |
+| Worst conversion error, every corner | at most 1 code | 0.800 | 2.27 | 1.25 | schematic | tdc | missed at ss_cold and ff_hot |
+| LSB drift over a 20 us hold | within 2 % | | | no value | schematic | hold | not measured, the resume recalibrates |
+| Power with the ring running | at most 1.2 mW | 0.988 | | | schematic | power | met |
+| Power-down current, reference running | at most 200 nA | 81.6 | | | schematic | power | met, logic leakage not included |
+| Stage hysteresis at the floor current | at most 5 mV | 0.25 | 0.00 | 0.25 | schematic | stage | met |
+| Same, worst of 10 mismatch samples | at most 5 mV | 0.25 | | | schematic | stage | met |
+| Ring periods within 50 ns of start-up | at least 10 | 30 | none | 82 | schematic | startup | missed at ss_cold |
+| Same, drawn core | at least 10 | 9 | none | 20 | extracted | startup (ring.toml) | missed at tt and ss_cold |
+| Pump buffer phase margin, worst of both vhold ends | at least 60 deg | 90.8 | 88.3 | 86.5 | schematic | cpbuf | met |
+| Phase latch, slowest decision on 20 mV from 0.2 to 0.8 VDD | at most 0.5 ns | 0.463 | 1.075 | 0.300 | schematic | latch | missed at ss_cold |
+| Phase latch cases not resolved or not held | none | 0 | 0 | 0 | schematic | latch | met |
+| Drawn core: DRC errors, LVS | zero, match | 0, match | | | layout | ring.toml | met |
+| Lock within 500 ns (stretch) | at most 500 ns | 714.8 | 714.8 | 714.8 | schematic | tdc | missed, gates nothing |
+| DNL, INL, model agreement, logic bench and reset, flow | | | | | | | not built |
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| LSB after calibration | 96 to 104 ps | 99.97 | 114.62 | 73.52 | tdc | missed at ss_cold and ff_hot |
-| Enable to lock | at most 1000 ns | 881.2 | 881.2 | 881.2 | tdc | met |
-| 10.0 ns interval against 10 ns / LSB | within 1 code | -0.03 | +1.76 | -1.03 | tdc | missed at ss_cold and ff_hot |
-| Worst conversion error, typical corner | at most 1 code | 0.626 | | | tdc | met |
-| Worst conversion error, every corner | at most 1 code | 0.626 | 2.67 | 1.31 | tdc | missed at ss_cold and ff_hot |
-| LSB drift over a 20 us hold | within 2 % | | | no value | hold | not measured, the resume recalibrates |
-| Power with the ring running | at most 1.2 mW | 0.980 | | | power | met |
-| Power-down current, reference running | at most 200 nA | 90.0 | | | power | met, logic leakage not included |
-| Stage hysteresis at the floor current | at most 5 mV | 0.25 | 0.00 | 0.25 | stage | met |
-| Same, worst of 10 mismatch samples | at most 5 mV | 0.25 | | | stage | met |
-| Ring periods within 50 ns of start-up | at least 10 | 29 | none | 83 | startup | missed at ss_cold |
-| Pump buffer phase margin, worst of both vhold ends | at least 60 deg | 90.8 | 88.3 | 86.5 | cpbuf | met |
-| Phase latch, slowest decision on 20 mV from 0.2 to 0.8 VDD | at most 0.5 ns | 0.463 | 1.075 | 0.300 | latch | missed at ss_cold |
-| Phase latch cases not resolved or not held | none | 0 | 0 | 0 | latch | met |
-| DNL, INL, model agreement, logic bench and reset, flow | | | | | | not built |
+Further figures of the same run: the open-loop LSB at the preset is 101.81 ps at tt, 178.74 ps at ss_cold and 67.73 ps at ff_hot. A straight line through the conversions has an offset of +0.45 codes at tt, +1.66 at ss_cold and -0.87 at ff_hot, with gains of 1.000, 1.000 and 1.002. vhold moves 21.2 mV in the preset's last two reference cycles at tt. The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The faults stage_sizes_exchanged (no_latch) and tap_wrong_phase (lvs of the drawn core) are caught.
 
-All figures in the table come from the last `.ci/run` in a fresh clone, that is `signoff run signoff/tdc.toml` on the schematic netlists, which ended SIGNOFF OPEN; `signoff sim signoff/tdc.toml tdc --corner CORNER` gives the same tdc figures. The fault stage_sizes_exchanged is caught there (no_latch reads 500 to 750 mV with the sizes exchanged). Further figures of the same run: the open-loop LSB at the preset is 100.87 ps at tt, 177.03 ps at ss_cold and 67.16 ps at ff_hot, and a straight line through the conversions has an offset of +0.49 codes at tt, +2.25 at ss_cold and -0.75 at ff_hot, with gains of 0.995, 0.998 and 0.999. The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The stretch row for lock within 500 ns is missed (881 ns). The two latch rows are not from that run: they come from `signoff sim signoff/tdc.toml latch --corner CORNER` on the redrawn latch, and the other figures were taken with the earlier NMOS-input latch.
-
-The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. At tt it locks at vhold 746 mV with S = 0.144 %/mV, a start offset of +0.085 LSB over the first ten periods, 2.7 ps of skew between the two outputs of a stage and 3 freeze misses in 8 stops, all of them toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 73.6 ps at the floor, so 100 ps lies outside the range at both (8 and 2 freeze misses in 8). With the redrawn latch the deck reads the latches 0.3 ns after smp, before they settle (231 to 305 ps at tt, 390 to 504 ps at ss_cold), so it counts 8 freeze misses in 8 stops at tt and at ss_cold and 3 at ff_hot, while the lock point at tt stays at 746.7 mV and 100.05 ps. Every open row and part stands in signoff/pending with its reason.
+The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew, the eight tap intervals and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. Its figures here come from `signoff sim signoff/tdc.toml ring --corner tt,ss_cold,ff_hot` one commit before smp was held low in power-down, a change that does not act while en is high. At tt it locks at vhold 739.5 mV with S = 0.145 %/mV, a start offset of 0.11 LSB over the first ten periods, 3.1 ps of skew between the two outputs of a stage, tap intervals within 0.7 % of each other, and 2 freeze misses in 8 stops, both toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 74.5 ps at the floor, so 100 ps lies outside the range at both (1 and 2 freeze misses in 8). Runs outside CI (pump mismatch, ring mismatch) and the block crossings have notes of their own under doc/. Every open row and part stands in signoff/pending with its reason.
 
 ## Ports
 
@@ -89,8 +90,9 @@ It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog,
 
 - `make` netlists the schematics, draws the ring core in Magic, builds the logic for d_cosim and runs the tdc deck at the typical corner. `make picture` redraws doc/core.png.
 - `make test` runs the Tcl measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command of CI (.ci/run).
+- `make -j2 pump-mismatch` converts at tt with the pump's up or down current 10 % strong, and `make ring-mismatch` runs the ring deck at tt over ten mismatch samples; both stay outside CI and their figures are recorded in the note on runs outside CI.
 - `make -j 2 crossings` runs the stage, startup, cpbuf, ring and hold benches once at each of the five block crossings, outside CI, with the configuration in signoff/crossings/. Its figures are recorded in the Block crossings note under doc/.
 
 ## Run times
 
-`.ci/run` in a fresh clone on this 8-core machine took 1480 s of wall time (24.7 min, within the 30-minute aim) and ended SIGNOFF OPEN with 850 project tests passed and none failed; `signoff run` spent 1450 s on its rows. The long transistor runs of that CI run, one thread each and started together, took 13.0 min (tdc at ss_cold), 14.6 min (power at tt), 17.4 min (tdc at tt), 23.7 min (hold at ff_hot) and 24.2 min (tdc at ff_hot), 92.9 min in all; the tdc at ff_hot and the hold at ff_hot are above the 20-minute target. On a 2-core machine those runs alone would take about 47 minutes of wall time, which is an estimate, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
+`.ci/run` in a fresh clone on this 8-core machine took 1454 s of wall time (24.2 min, within the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 813 project tests passed and none failed. The long transistor runs of that CI run, one thread each and started together, took 12.0 min (tdc at ss_cold), 13.8 min (power at tt), 16.1 min (tdc at tt), 21.4 min (tdc at ff_hot) and 21.7 min (hold at ff_hot), 85.0 min in all; the two runs at ff_hot stay above the 20-minute target. The drawn core's configuration (DRC, LVS, extraction, start-up at three corners and its layout fault) takes about 3 minutes of it. On a 2-core machine the long runs alone would take about 43 minutes of wall time, which is an estimate, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
