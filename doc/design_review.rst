@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F10
      - A decoupling capacitor that holds a cut tail's kick to 1 mV settles in about 18 ns, far beyond the 2 ns re-arm time.
      - blocks interval_10ns
-     - Tails steer into a dummy branch held near the tail level instead of being cut. Steering alone still let vbp fall 74 mV at stop and stand 48 mV high at the next start (scratch conversion deck at tt), so the V->I and the mirror diodes were scaled by four, which lowers the lines' impedance, and each line carries 4 pF; the 10 ns interval then reads 0.03 codes off at tt (tdc deck).
+     - Tails steer into a dummy branch held near the tail level instead of being cut. Steering alone still let vbp fall 74 mV at stop and stand 48 mV high at the next start (scratch conversion deck at tt), so the V->I and the mirror diodes were scaled by four, which lowers the lines' impedance, and each line carries 4 pF; the 10 ns interval then read 0.03 codes off at tt (tdc deck). It reads +0.68 codes in the last `.ci/run`, after the latch was redrawn and the core's schematic lost the 1 fF wire estimates on its tail nodes.
      - ring deck (offset_ps); tdc deck (offset_codes)
    * - F11
      - A tap frozen at its trip point leaves the counter and ck0 one count apart, 8 codes.

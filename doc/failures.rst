@@ -145,3 +145,8 @@ Latch current in power-down
 
 - The first `.ci/run` with the redrawn latch read 813.6 uA of power-down current at tt (power deck, limit 200 nA), against 78.3 nA just before the latch was merged (`signoff sim signoff/tdc.toml power --corner tt`). smp followed runb, which is high in power-down, so all eight latches sat in evaluation with their inputs parked at VDD, and each input pair's tail drew about 100 uA through the side of the core that had gone high. The latch deck did not show it, because it measures decisions, not supply current.
 - smp now comes from an and2 of runb and en in the gate, so the latches are equalized with their tails off in power-down. A latch still draws that current while smp is high after each stop (about 3 ns per conversion, 6.4 ns per calibration measurement), which the run_power row does not see, since its window lies inside a conversion. A latch that cuts its input pairs once it has decided is open.
+
+Conversion offset after the merges
+----------------------------------
+
+- The 10 ns interval at tt read +0.14 codes with eight steps (tdc deck, before the latch was redrawn), +0.087 codes with the redrawn latch, and +0.68 codes in the next `.ci/run`, after the core became its own cell. That change dropped the 1 fF wire estimates on the stages' tail nodes and the 2 fF on the dummy Schmitt outputs, since LVS refuses estimates inside a drawn cell and the ring level only carries those of the core's ports. The cause of the 0.6 code step is not verified. The row stays met at tt (within 1 code) and the worst conversion there is 0.80 codes.
