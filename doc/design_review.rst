@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F6
      - Long runs took 22 to 38 minutes of CPU and CI 39 minutes on 8 cores.
      - misses the CI aim
-     - Runs are timed and recorded. The lock now takes 112 cycles and the conversions start at 1000 ns. In the last `.ci/run` the five long runs took 12.0 to 21.7 minutes, 85.0 in all, and CI 1454 s on 8 cores, within its aim; the tdc and hold runs at ff_hot stay above 20 minutes. The conversion set is not cut.
+     - Runs are timed and recorded. The lock now takes 112 cycles and the conversions start at 1000 ns. In the last `.ci/run` the five long runs took 11.1 to 21.0 minutes, 82.2 in all, and CI 1396 s on 8 cores, within its aim; the tdc and hold runs at ff_hot stay above 20 minutes. The conversion set is not cut.
      - README run times; pending (cpu_time)
    * - F7
      - The fault stage_sizes_exchanged could not turn no_latch from pass to fail while no_latch already failed.
@@ -160,5 +160,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F12
      - With the shorter lock each long run still takes 19 to 33 minutes and CI overruns its 30 minute aim.
      - misses the CI aim
-     - The slowest corner is timed and recorded against the aim: hold at ff_hot, 21.7 minutes in the last `.ci/run`, and tdc at ff_hot, 21.4 minutes.
+     - The slowest corner is timed and recorded against the aim: tdc at ff_hot, 21.0 minutes in the last `.ci/run`, and hold at ff_hot, 20.5 minutes.
      - README run times; pending (cpu_time)

@@ -95,4 +95,4 @@ It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog,
 
 ## Run times
 
-`.ci/run` in a fresh clone on this 8-core machine took 1454 s of wall time (24.2 min, within the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 813 project tests passed and none failed. The long transistor runs of that CI run, one thread each and started together, took 12.0 min (tdc at ss_cold), 13.8 min (power at tt), 16.1 min (tdc at tt), 21.4 min (tdc at ff_hot) and 21.7 min (hold at ff_hot), 85.0 min in all; the two runs at ff_hot stay above the 20-minute target. The drawn core's configuration (DRC, LVS, extraction, start-up at three corners and its layout fault) takes about 3 minutes of it. On a 2-core machine the long runs alone would take about 43 minutes of wall time, which is an estimate, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
+`.ci/run` in a fresh clone on this 8-core machine took 1396 s of wall time (23.3 min, within the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 813 project tests passed and none failed. The long transistor runs of that CI run, one thread each and started together, took 11.1 min (tdc at ss_cold), 13.6 min (power at tt), 16.0 min (tdc at tt), 20.5 min (hold at ff_hot) and 21.0 min (tdc at ff_hot), 82.2 min in all; the two runs at ff_hot stay above the 20-minute target. The drawn core's configuration (DRC, LVS, extraction, start-up at three corners and its layout fault) takes about 3 minutes of it. On a 2-core machine the long runs alone would take about 41 minutes of wall time, which is an estimate, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
