@@ -46,7 +46,7 @@ $(COSIM): $(RTL)
 cosim: $(COSIM)
 
 # BENCH STIMULUS
-STIMULUS := build/stimulus/tdc.spice build/stimulus/hold.spice build/stimulus/power.spice
+STIMULUS := build/stimulus/tdc.spice build/stimulus/hold.spice build/stimulus/power.spice build/stimulus/calibrate.spice
 build/stimulus/%.spice: scripts/stimulus.tcl
 	tclsh $< $* $@
 
@@ -85,6 +85,7 @@ ring-mismatch: build
 unit:
 	@mkdir -p build/tests
 	tclsh tests/measure.test 2>&1 | tee build/tests/unit.log; test $${PIPESTATUS[0]} -eq 0
+	tclsh tests/plots.test 2>&1 | tee -a build/tests/unit.log; test $${PIPESTATUS[0]} -eq 0
 
 signoff: build
 	@for config in signoff/*.toml; do \
@@ -123,11 +124,39 @@ clean:
 	rm -rf build spec
 
 # LOGIC TESTBENCH
+# The logic bench and the reset test, both around the model. Failed checks are counted in the log and
+# judged by the logic rows of signoff; the target fails only when a bench stops before its summary.
 .PHONY: logic-tb
-logic-tb: $(RTL) tests/logic/tdc_ctrl_tb.sv
-	@mkdir -p build/logic
+LOGIC_SOURCES := rtl/tdc_ctrl.sv rtl/tdc_model.sv
+logic-tb: $(RTL) $(LOGIC_SOURCES) tests/logic/tdc_ctrl_tb.sv tests/logic/reset_tb.sv scripts/logic.tcl
+	@mkdir -p build/logic build/tests
 	verilator --lint-only -Wall --top-module tdc_cosim $(RTL)
-	verilator --lint-only -Wall --top-module tdc_ctrl_tb rtl/tdc_ctrl.sv tests/logic/tdc_ctrl_tb.sv
-	iverilog -g2012 -o build/logic/tdc_ctrl_tb.vvp rtl/tdc_ctrl.sv tests/logic/tdc_ctrl_tb.sv
-	@mkdir -p build/tests
-	vvp -n build/logic/tdc_ctrl_tb.vvp 2>&1 | tee build/tests/logic.log; test $${PIPESTATUS[0]} -eq 0
+	verilator --lint-only -Wall --timing --top-module tdc_ctrl_tb $(LOGIC_SOURCES) tests/logic/tdc_ctrl_tb.sv
+	verilator --lint-only -Wall --timing --top-module reset_tb $(LOGIC_SOURCES) tests/logic/reset_tb.sv
+	tclsh scripts/logic.tcl build/logic 2>&1 | tee build/tests/logic.log; test $${PIPESTATUS[0]} -eq 0
+
+# FLOW
+# The stock OpenROAD flow of the logic, in build/flow. `make flow` prints its slack, violations and power,
+# and the routed netlist as transistors goes to the power bench's leakage deck.
+.PHONY: flow
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/tdc_ctrl/base
+ROUTED       := build/flow/tdc_ctrl_routed.spice
+
+$(FLOW_RESULTS)/6_final.v: rtl/tdc_ctrl.sv flow/config.mk flow/tdc_ctrl.sdc scripts/flow.tcl
+	tclsh scripts/flow.tcl route
+
+$(ROUTED): $(FLOW_RESULTS)/6_final.v scripts/routed_spice.tcl
+	tclsh scripts/routed_spice.tcl $< $@
+
+build: $(ROUTED)
+
+flow: $(ROUTED)
+	@tclsh scripts/flow.tcl report
+
+# DATASHEET PLOTS
+# Drawn into doc/ from the bench outputs of a signoff run, by hand and never by test or CI:
+# make plots RUN=build/signoff/tdc/spec
+.PHONY: plots
+plots:
+	@test -n "$(RUN)" || { echo "usage: make plots RUN=build/signoff/NAME/spec" >&2; exit 1; }
+	tclsh scripts/plots.tcl $(RUN)

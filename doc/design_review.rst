@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases R1 to R6, and the review of the first cut and of the revised plan added F1 to F12. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row marked pending names a test that is not built yet; it stands in the pending list.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases R1 to R6, and the review of the first cut and of the revised plan added F1 to F12. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row marked pending names a test that is not built yet; it stands in the pending list. The later findings F13 to F28, on fingered devices, the coarse band and the compact core, are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - 8
      - The stock flow fills with decap cells, whose gate leakage (about 170 nA at 40 % utilisation) the power deck, running the logic in d_cosim, never sees.
      - blocks pd_current on silicon
-     - Fill cells only and the routed logic simulated as transistors in the power-down part of the power deck.
-     - pending: flow script and power deck with the routed netlist
+     - Fill cells only and the routed logic simulated as transistors in the power-down part of the power bench.
+     - flow bench (rows flow_setup, flow_hold, flow_routed, fill cells only); power bench, whose leakage deck simulates the routed netlist as kit cells in power-down and adds it to pd_na
    * - 9
      - The step budget left out the MIM corner, the up/down mismatch and the duty cycle, so the final step at ff_hot was 2.25 % of LSB.
      - eats margin of lsb
@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R1
      - The halving search has no overlap. With the preset near lock, six down steps meant to total 161 mV give 145 mV with the down current 10 % low, and vhold ends 19 mV high (2.8 to 5.6 % of LSB).
      - blocks lsb
-     - The W = 2 step and the full-current W = 1/2 step are repeated as correction steps. The search runs eight steps from W = 8 and locks in 112 reference cycles (715 ns in the tdc deck).
-     - logic testbench; tdc deck at tt with the pump's up or down current 10 % strong (`make pump-mismatch`): LSB 99.85 and 99.78 ps, within 0.22 codes at 10 ns, recorded in the note on runs outside CI
+     - The W = 2 and W = 1/2 steps are repeated as correction steps, and the last two steps run at half current. With eight steps one current 10 % strong still left the lock up to 1.18 last steps from 100 ps (logic testbench around the model), so a ninth step at half current was added. The search runs nine steps from W = 8 and locks in 123 reference cycles.
+     - logic bench around the model (row logic_bench), with one current 10 % strong in either direction and the currents split 5 % either side; tdc deck at tt with the pump's up or down current 10 % strong (`make pump-mismatch`), recorded with eight steps in the note on runs outside CI
    * - R2
      - If leakage moves the held LSB by 6 %, the warm-resume check fails, the logic recalibrates, and the hold deck measures the recalibrated LSB as about 0 % drift.
      - hides a failed hold_drift
@@ -85,8 +85,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R3
      - A model command that forces the model's lock voltage onto the transistor ring checks its own curve fit and cannot see a 3 % disagreement from pump asymmetry or injection.
      - hides a failed model_agreement
-     - The model bench must run the transistor calibration at each corner and compare the two locked LSBs.
-     - pending with the model
+     - The model bench runs the transistor calibration at each corner and compares the two locked LSBs.
+     - model bench (row model_agreement at every corner), which takes its parameters from its own block runs and calibrates the whole converter on transistors in the same run
    * - R4
      - The count sits in dynamic TSPC nodes that need to last only 13 ns, and the port table gave no end to the validity of code, so a late read can be 8 to 128 codes off.
      - design error

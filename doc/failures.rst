@@ -150,3 +150,21 @@ Conversion offset after the merges
 ----------------------------------
 
 - The 10 ns interval at tt read +0.14 codes with eight steps (tdc deck, before the latch was redrawn), +0.087 codes with the redrawn latch, and +0.68 codes in the next `.ci/run`, after the core became its own cell. That change dropped the 1 fF wire estimates on the stages' tail nodes and the 2 fF on the dummy Schmitt outputs, since LVS refuses estimates inside a drawn cell and the ring level only carries those of the core's ports. The cause of the 0.6 code step is not verified. The row stays met at tt (within 1 code) and the worst conversion there is 0.80 codes.
+
+Search with a one-sided pump mismatch
+-------------------------------------
+
+- With eight steps, the logic testbench around the model ended 2 of its 36 cold locks with one pump current 10 % strong outside the largest last step, at 0.30 ps/mV: 100.867 ps and 99.128 ps against a last step of 0.845 ps. A strong half-cycle step just before the last can overshoot by 2.2 nominal last steps, and the last step takes back only one. The locks with the currents split 5 % either side all landed within it. A scratch calculation of the search over presets from 80 to 120 ps, slopes of 0.15 to 0.30 ps/mV and one current 10 % strong in either direction (not kept) gave a worst error of 1.18 last steps for the eight steps, 1.45 with the seventh step at half current, 1.55 with a second W = 1, and 1.00 with a ninth step at half current. The calibration now runs nine steps, the last two at half current, and locks in 123 reference cycles, still before the first conversion at 1000 ns in the long decks.
+
+Reset of the count extension
+----------------------------
+
+- In the reset test, with every register of the logic unknown and the ring resting, up and dn were unknown during the first pulse. The extension's asynchronous clear, rst or not en, was already high at power-up, so en falling gave it no edge and it stayed unknown through the first measurement. The clear is now released during the two cycles of the enable synchroniser, while the ring rests, so en_sync rising clears it. In silicon the clear acts as a level, so this showed only in simulation.
+
+Model
+-----
+
+- The model first took tap 0's Schmitt output as rising count_frac after every whole period, the release included, so a conversion stopped within the first 0.2 period read ck0 low at position 0 and gained 8 codes. The code-density run showed codes 0 and 1 nearly empty and codes 8 and 9 at 1.4 to 1.7 times their share. Tap 0 is high from the reset on, so its first rising edge is the wrap into the second period.
+- Taking the start latency of the phases deck (start buffer, gate and release, 417 ps at tt) as the model's conversion offset put every short conversion ahead of the ring's phase 0, and the model read positions 4 to 7 there. The block runs time the release but neither path of the gate, so the model takes the two paths as equal apart from the external stop path's half LSB, and its offset is what the first periods gain. The tdc deck's line through the conversions remains the measured offset.
+- A ramp of 64 conversions per LSB left the nominal sample's DNL at exactly 0, or at 1/64 where the ramp fell differently, since each code's count is exact within one conversion. 256 conversions per LSB resolve 0.004 LSB, and the nominal ring at tt gives 0.0078 LSB.
+- The pump deck first enabled the pump 18 ns before its first up slot and read no up current there, because the pump's PMOS mirror takes tens of ns to settle after cpen rises. The calibration enables the pump with the preset, eight cycles before the first pulse, so the deck now runs the pump from its operating point and holds each state for 20 ns, and the half-current setting for 60 ns before its pulses.

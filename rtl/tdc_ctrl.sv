@@ -29,8 +29,9 @@ module tdc_ctrl (
     IDLE, WAKE, PRESET, ARM, RUN, READ, PULSE, OPEN, LOCKED
   } state_t;
 
-  localparam logic [3:0] LAST_STEP   = 4'd7;
+  localparam logic [3:0] LAST_STEP   = 4'd8;
   localparam logic [3:0] FIRST_HALF  = 4'd5;  // steps from here pulse for the high phase of ref_clk
+  localparam logic [3:0] LOW_PUMP    = 4'd7;  // steps from here pulse at half the pump current
   localparam logic [6:0] TARGET      = 7'd64;
   localparam logic [6:0] WINDOW_LOW  = 7'd62;
   localparam logic [6:0] WINDOW_HIGH = 7'd65;
@@ -51,10 +52,12 @@ module tdc_ctrl (
 
   // COUNT EXTENSION
   // Clearing the TSPC counter drops cnt[4], so the extension stays in clear for as long as rst is high.
+  // The clear is released for the two cycles of the enable synchroniser, while the ring rests, so that
+  // en_sync rising clears it again: an edge that rst, already high at power-up, would never give.
   logic [1:0] ext;
   logic       ext_clear;
 
-  assign ext_clear = rst | ~en;
+  assign ext_clear = ~en | (rst & en_sync);
 
   always_ff @(negedge cnt[4] or posedge ext_clear)
     if (ext_clear)        ext <= 2'd0;
@@ -191,7 +194,7 @@ module tdc_ctrl (
       cstart_q <= state_next == RUN || state_next == READ;
       cstop_q  <= state_next == READ;
       ready_q  <= state_next == LOCKED;
-      half_q   <= searching && step_next == LAST_STEP;
+      half_q   <= searching && step_next >= LOW_PUMP;
       up_full  <= pulsing && !short_pulse && raise_next;
       dn_full  <= pulsing && !short_pulse && !raise_next;
       up_half  <= pulsing && short_pulse && raise_next;

@@ -821,6 +821,222 @@ proc measure::ring {path} {
     return [join $lines \n]
 }
 
+# MODEL PARAMETERS
+
+# Settled period and phase fractions of a free run of the ring, from the
+# eleventh rising edge of p0 on. Latch k takes p(k) against p(k+4), so its
+# input difference crosses upward at rise k and downward at fall k, each in
+# periods after latch 0 rises; ck0 rises count periods after it. The offset is
+# the time that the first ten periods gain on the settled ones, in LSB.
+proc measure::phases {table} {
+    variable vdd
+    lassign [free_run $table] release end edges
+    lassign [release_offset $edges] period gained
+    set settled [lrange $edges 10 end]
+    set from [lindex $settled 0]
+    set to [lindex $settled end]
+    set times [column $table time]
+    set reference [differential_crossings $table 0 rise $from $to]
+
+    set rises {}
+    set falls {}
+    foreach k {0 1 2 3 4 5 6 7} {
+        lappend rises [phase_after [differential_crossings $table $k rise $from $to] $reference $period]
+        lappend falls [phase_after [differential_crossings $table $k fall $from $to] $reference $period]
+    }
+    set clock [within [crossings $times [column $table ck0] [expr {$vdd / 2}] rise] $from $to]
+    set count [phase_after $clock $reference $period]
+    set lsb [expr {$period / 8}]
+    return [dict create lsb $lsb rise $rises fall $falls count $count offset [expr {$gained / $lsb}]]
+}
+
+# Crossings of p(k) - p(k+4) through zero, in one direction, between two times.
+proc measure::differential_crossings {table k direction from to} {
+    set times [column $table time]
+    set positive [column $table p$k]
+    set negative [column $table p[expr {($k + 4) % 8}]]
+    set difference [lmap a $positive b $negative {expr {$a - $b}}]
+    set found [within [crossings $times $difference 0.0 $direction] $from $to]
+    if {[llength $found] < 2} {
+        error "p$k against p[expr {($k + 4) % 8}] crosses $direction [llength $found] times between $from and $to s"
+    }
+    return $found
+}
+
+# Mean delay of each event after the last reference edge before it, in periods.
+proc measure::phase_after {events references period} {
+    set sum 0.0
+    set count 0
+    foreach event $events {
+        set last ""
+        foreach reference $references {
+            if {$reference <= $event} {
+                set last $reference
+            }
+        }
+        if {$last ne ""} {
+            set sum [expr {$sum + ($event - $last) / $period}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no event follows a reference edge"
+    }
+    return [expr {$sum / $count}]
+}
+
+# Pump currents at one forced vhold from the windows of the pump deck, each
+# the last 9 ns of a state: idle, up and down at full current, idle, up and
+# down at half current, and the isolated hold over its last 30 ns. The pump's
+# currents are taken against the idle current of their setting.
+proc measure::pump {table} {
+    set times [column $table time]
+    set current [column $table i(vforce)]
+    set means {}
+    foreach {from to} {30 39 50 59 70 79 130 139 150 159 170 179 210 239} {
+        lappend means [mean_over $times $current [expr {$from * 1e-9}] [expr {$to * 1e-9}]]
+    }
+    lassign $means idle up down idleHalf upHalf downHalf held
+    set full [expr {$up - $idle}]
+    set sink [expr {$idle - $down}]
+    if {$full <= 0 || $sink <= 0} {
+        error "the pump sources [expr {$full * 1e6}] uA up and sinks [expr {$sink * 1e6}] uA down"
+    }
+    set ratio [expr {(($upHalf - $idleHalf) / $full + ($idleHalf - $downHalf) / $sink) / 2}]
+    return [dict create up $full down $sink half $ratio leak [expr {-$held}]]
+}
+
+# Time average of a vector between two times.
+proc measure::mean_over {times values from to} {
+    set sum 0.0
+    set span 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t0 >= $from && $t1 <= $to} {
+            set sum [expr {$sum + ($t1 - $t0) * ($v0 + $v1) / 2}]
+            set span [expr {$span + $t1 - $t0}]
+        }
+    }
+    if {$span < 0.5 * ($to - $from)} {
+        error "the waveform covers too little of $from to $to s"
+    }
+    return [expr {$sum / $span}]
+}
+
+# Preset from 0 V: the level at the end of the run, the time from pre
+# rising to 63.2 % of it, and vhold every ns from pre rising on.
+proc measure::preset {table} {
+    variable vdd
+    set times [column $table time]
+    set hold [column $table vhold]
+    set start [lindex [crossings $times [column $table pre] [expr {$vdd / 2}] rise] 0]
+    if {$start eq ""} {
+        error "pre never rises"
+    }
+    set final [lindex $hold end]
+    if {$final <= 0.05} {
+        error "the preset ends at [expr {$final * 1e3}] mV"
+    }
+    if {abs([at $times $hold [expr {[lindex $times end] - 20e-9}]] - $final) > 0.01 * $final} {
+        error "vhold still moves in the last 20 ns of the preset run"
+    }
+    set reach [lindex [crossings $times $hold [expr {(1 - exp(-1)) * $final}] rise] 0]
+    if {$reach eq ""} {
+        error "vhold never reaches 63 % of its end"
+    }
+    set curve {}
+    for {set when $start} {$when <= [lindex $times end]} {set when [expr {$when + 1e-9}]} {
+        lappend curve [at $times $hold $when]
+    }
+    return [dict create level $final tau [expr {$reach - $start}] curve $curve]
+}
+
+# Cold calibration from power-up: lock time, the held voltage at lock, and
+# the LSB of the free run in the one conversion after ready.
+proc measure::calibration {table} {
+    set locked [first_rise $table ready]
+    set lock [expr {$locked - [first_rise $table en]}]
+    set conversions {}
+    foreach conversion [conversions $table] {
+        if {[lindex $conversion 0] > $locked} {
+            lappend conversions $conversion
+        }
+    }
+    if {[llength $conversions] == 0} {
+        error "no conversion after ready"
+    }
+    lassign [longest $conversions] rise edge
+    set lsb [expr {[period $table p0 [expr {$rise + 2e-9}] [expr {$edge - 0.5e-9}]] / 8}]
+    set hold [at [column $table time] [column $table vhold] $locked]
+    return [dict create lock $lock lsb $lsb vhold $hold]
+}
+
+# DNL and INL in LSB of each inner code from the counts of every code, as
+# {code dnl inl}. The first and last codes are open at one end, so they are
+# left out. INL is taken at the code transitions, as the running sum of DNL.
+proc measure::profile {hits} {
+    set inner [lrange $hits 1 end-1]
+    if {[llength $inner] < 2} {
+        error "[llength $hits] codes, too few for a profile"
+    }
+    set mean [expr {double([tcl::mathop::+ {*}$inner]) / [llength $inner]}]
+    if {$mean <= 0} {
+        error "no hits inside the range"
+    }
+    set rows {}
+    set inl 0.0
+    set code 1
+    foreach count $inner {
+        set dnl [expr {$count / $mean - 1.0}]
+        set inl [expr {$inl + $dnl}]
+        lappend rows [list $code $dnl $inl]
+        incr code
+    }
+    return $rows
+}
+
+# Counts of a code-density histogram of "code hits" lines, codes from 0 in order.
+proc measure::histogram {path} {
+    if {![file readable $path]} {
+        error "no histogram $path"
+    }
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] \n]
+    close $stream
+    if {[lindex $lines 0] ne "code hits"} {
+        error "$path: the first line is not the header 'code hits'"
+    }
+    set hits {}
+    set expected 0
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^\s*(\d+)\s+(\d+)\s*$} $line -> code count]} {
+            error "$path: '$line' is not a code and a count"
+        }
+        if {$code != $expected} {
+            error "$path: code $code where $expected was due"
+        }
+        lappend hits $count
+        incr expected
+    }
+    if {[llength $hits] < 4} {
+        error "$path: [llength $hits] codes, too few"
+    }
+    return $hits
+}
+
+# Largest |DNL| and |INL| of a histogram, and its mean count of an inner code.
+proc measure::density {path} {
+    set hits [histogram $path]
+    set dnl 0.0
+    set inl 0.0
+    foreach row [profile $hits] {
+        lassign $row code step sum
+        set dnl [expr {max($dnl, abs($step))}]
+        set inl [expr {max($inl, abs($sum))}]
+    }
+    set inner [lrange $hits 1 end-1]
+    return [list $dnl $inl [expr {double([tcl::mathop::+ {*}$inner]) / [llength $inner]}]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv deck path
     if {[info exists env(SIGNOFF_VDD)]} {

@@ -22,6 +22,7 @@ set groups(tdc) {
 }
 set groups(hold) {{1000e-9 {12.0}} {21300e-9 {12.0}}}
 set groups(power) {{1000e-9 {24.0}}}
+set groups(calibrate) {{1000e-9 {24.0}}}
 
 proc point {time level} {
     return [format "%.4fn %s" [expr {$time * 1e9}] $level]
@@ -59,7 +60,7 @@ proc card {name node points} {
 
 lassign $argv deck output
 if {![info exists groups($deck)] || $output eq ""} {
-    puts stderr "usage: stimulus.tcl tdc|hold|power OUTPUT"
+    puts stderr "usage: stimulus.tcl tdc|hold|power|calibrate OUTPUT"
     exit 2
 }
 lassign [conversions $groups($deck)] start stop end

@@ -15,8 +15,11 @@
 actrl [~d_ref ~d_en ~d_cal ~d_rst ~d_done ~d_ck0 ~d_q4 ~d_q3 ~d_q2 ~d_q1 ~d_q0 ~d_l7 ~d_l6 ~d_l5 ~d_l4 ~d_l3 ~d_l2 ~d_l1 ~d_l0]
 + [d_aen d_pre d_iso d_cpen d_up d_dn d_half d_mode d_cstart d_cstop d_ready d_ovf d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] ctrl
 
-* reference enters through an enable-gated stage, so it toggles nothing in power-down
-xrefg refg_n ref en VDD VSS sg13g2_nand2_1
+* The reference enters through an enable-gated stage, so it toggles nothing in power-down, and stops once
+* ready is up: the locked logic changes state only on done or en, and a running ref_clk would cost about
+* 0.45 mW in its clock tree and flops (the flow's estimate).
+xreadyb readyb ready VDD VSS sg13g2_inv_1
+xrefg refg_n ref en readyb VDD VSS sg13g2_nand3_1
 xenb en_s en VDD VSS sg13g2_inv_1
 xcalb cal_s cal VDD VSS sg13g2_inv_1
 

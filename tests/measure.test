@@ -741,6 +741,188 @@ test ring-garbled-slope {a garbled slope table fails} -body {
     measure::ring $path
 } -returnCodes error -match glob -result {*not a number}
 
+# MODEL PARAMETERS
+
+# A free run of eight phases: p(k) rises at phase k/8 of an 800 ps period
+# plus shifts(k) ps and falls half a period later, ck0 rises 150 ps after p0,
+# and each of the first ten periods runs 10 ps short. Phase 0 is at 1 ns,
+# with p0 and p5 to p7 high.
+proc warp {phase period} {
+    return [expr {1e-9 + $phase * $period - 10e-12 * min($phase, 10.0)}]
+}
+
+proc phases_table {path shifts {period 800e-12}} {
+    set signals [dict create start [list {0.2e-9} 0]]
+    foreach k {0 1 2 3 4 5 6 7} {
+        set high [expr {$k == 0 || $k >= 5}]
+        set first [expr {$high ? fmod($k / 8.0 + 0.5, 1.0) : $k / 8.0}]
+        set edges {}
+        for {set phase $first} {$phase < 24.5} {set phase [expr {$phase + 0.5}]} {
+            lappend edges [expr {[warp $phase $period] + [lindex $shifts $k] * 1e-12}]
+        }
+        dict set signals p$k [list $edges $high]
+        if {$k == 0} {
+            dict set signals ck0 [list [lmap edge $edges {expr {$edge + 150e-12}}] 1]
+        }
+    }
+    table $path [warp 24.5 $period] 5e-12 $signals
+}
+
+test phases-ideal {equal phases give rises at k/8, falls half a period later, ck0, and 0.9 LSB gained by the nine short periods between the first ten rises} -body {
+    set figures [measure::phases [measure::load [phases_table [scratch phases.txt] {0 0 0 0 0 0 0 0}]]]
+    list [format %.2f [expr {[dict get $figures lsb] * 1e12}]] \
+        [lmap value [dict get $figures rise] {format %.3f $value}] \
+        [lmap value [dict get $figures fall] {format %.3f $value}] \
+        [format %.4f [dict get $figures count]] [format %.2f [dict get $figures offset]]
+} -result {100.00 {0.000 0.125 0.250 0.375 0.500 0.625 0.750 0.875} {0.500 0.625 0.750 0.875 0.000 0.125 0.250 0.375} 0.1875 0.90}
+
+test phases-late-tap {p2 20 ps late moves the rise of latch 2 and the fall of latch 6 by half of it} -body {
+    set figures [measure::phases [measure::load [phases_table [scratch phases.txt] {0 0 20 0 0 0 0 0}]]]
+    list [format %.4f [lindex [dict get $figures rise] 2]] [format %.4f [lindex [dict get $figures fall] 6]]
+} -result {0.2625 0.2625}
+
+test phases-crossed {p2 and p3 exchanged put latch 3 ahead of latch 2} -body {
+    set figures [measure::phases [measure::load [phases_table [scratch phases.txt] {0 0 100 -100 0 0 0 0}]]]
+    expr {[lindex [dict get $figures rise] 3] < [lindex [dict get $figures rise] 2]}
+} -result 1
+
+test phases-scale {a period of 1600 ps is an LSB of 200 ps} -body {
+    format %.2f [expr {[dict get [measure::phases [measure::load [phases_table [scratch phases.txt] {0 0 0 0 0 0 0 0} 1600e-12]]] lsb] * 1e12}]
+} -result 200.00
+
+test phases-missing-phase {a table without p5 fails} -body {
+    set path [phases_table [scratch phases.txt] {0 0 0 0 0 0 0 0}]
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] \n]
+    close $stream
+    set column [lsearch [lindex $lines 0] p5]
+    set stream [open $path w]
+    foreach line $lines {
+        puts $stream [join [lreplace $line $column $column] " "]
+    }
+    close $stream
+    measure::phases [measure::load $path]
+} -returnCodes error -match glob -result {*no vector p5*}
+
+# Pump states of the deck: idle to 40 ns, up, down, idle at half current from
+# 80 ns, up at 140 ns, down at 160 ns, isolated from 180 ns.
+proc pump_table {path idle up down idleHalf upHalf downHalf held} {
+    set body [format {expr {$t < 40e-9 ? %g : ($t < 60e-9 ? %g : ($t < 80e-9 ? %g : ($t < 140e-9 ? %g : ($t < 160e-9 ? %g : ($t < 180e-9 ? %g : %g)))))}} \
+        $idle $up $down $idleHalf $upHalf $downHalf $held]
+    table $path 240e-9 0.5e-9 [dict create i(vforce) [list script $body]]
+}
+
+test pump-currents {16 uA up, 15 uA down against 1 uA idle, the mean half ratio and the leakage's sign} -body {
+    set figures [measure::pump [measure::load [pump_table [scratch pump.txt] 1e-6 17e-6 -14e-6 0.5e-6 8.5e-6 -7.5e-6 -2e-9]]]
+    list [format %.2f [expr {[dict get $figures up] * 1e6}]] [format %.2f [expr {[dict get $figures down] * 1e6}]] \
+        [format %.4f [dict get $figures half]] [format %.2f [expr {[dict get $figures leak] * 1e9}]]
+} -result {16.00 15.00 0.5167 2.00}
+
+test pump-swapped {a pump that sinks on up fails} -body {
+    measure::pump [measure::load [pump_table [scratch pump.txt] 0 -16e-6 16e-6 0 -8e-6 8e-6 0]]
+} -returnCodes error -match glob -result {the pump sources -16.0* uA up*}
+
+test pump-short {a run cut before the isolated slot fails} -body {
+    set path [scratch pump.txt]
+    table $path 200e-9 0.5e-9 [dict create i(vforce) [list script {expr 1e-6}]]
+    measure::pump [measure::load $path]
+} -returnCodes error -match glob -result {the waveform covers too little*}
+
+proc preset_table {path level tau {end 300e-9}} {
+    table $path $end 0.1e-9 [dict create pre [list {5e-9} 0] \
+        vhold [list script [format {expr {$t < 5.01e-9 ? 0 : %g * (1 - exp(-($t - 5.01e-9) / %g))}} $level $tau]]]
+}
+
+test preset-level-tau {a preset to 700 mV with 20 ns gives both back} -body {
+    set figures [measure::preset [measure::load [preset_table [scratch preset.txt] 0.7 20e-9]]]
+    list [format %.3f [dict get $figures level]] [format %.1f [expr {[dict get $figures tau] * 1e9}]]
+} -result {0.700 20.0}
+
+test preset-curve {the response every ns from pre rising: near 0 V at first, 63 % after 20 ns} -body {
+    set curve [dict get [measure::preset [measure::load [preset_table [scratch preset.txt] 0.7 20e-9]]] curve]
+    list [llength $curve] [format %.3f [lindex $curve 0]] [format %.3f [lindex $curve 20]]
+} -result {295 0.002 0.443}
+
+test preset-unsettled {a preset still moving at the end of the run fails} -body {
+    measure::preset [measure::load [preset_table [scratch preset.txt] 0.7 100e-9]]
+} -returnCodes error -match glob -result {vhold still moves*}
+
+test preset-no-pre {a run whose pre never rises fails} -body {
+    set path [scratch preset.txt]
+    table $path 300e-9 1e-9 [dict create pre [list {} 0] vhold [list script {expr 0.7}]]
+    measure::preset [measure::load $path]
+} -returnCodes error -result {pre never rises}
+
+test calibration-figures {lock time, LSB of the conversion after ready and vhold at lock} -body {
+    set figures [measure::calibration [measure::load [tdc_table 800e-12 100 180]]]
+    list [format %.1f [expr {[dict get $figures lock] * 1e9}]] [format %.2f [expr {[dict get $figures lsb] * 1e12}]] \
+        [format %.1f [expr {[dict get $figures vhold] * 1e3}]]
+} -result {75.0 100.00 750.0}
+
+test calibration-scale {a ring of 1600 ps after ready is an LSB of 200 ps} -body {
+    format %.2f [expr {[dict get [measure::calibration [measure::load [tdc_table 1600e-12 50 90]]] lsb] * 1e12}]
+} -result 200.00
+
+proc histogram {path counts {header "code hits"}} {
+    set stream [open $path w]
+    puts $stream $header
+    set code 0
+    foreach count $counts {
+        puts $stream "$code $count"
+        incr code
+    }
+    close $stream
+    return $path
+}
+
+test density-flat {equal counts give no DNL or INL, the open end codes aside} -body {
+    lmap value [measure::density [histogram [scratch histogram.txt] [concat 7 [lrepeat 254 64] 3]]] {format %.4f $value}
+} -result {0.0000 0.0000 64.0000}
+
+test density-wide-code {one code twice as wide and its neighbour missing: DNL 1, INL 1} -body {
+    set counts [concat 7 [lrepeat 100 64] 128 0 [lrepeat 152 64] 3]
+    lmap value [lrange [measure::density [histogram [scratch histogram.txt] $counts]] 0 1] {format %.4f $value}
+} -result {1.0000 1.0000}
+
+test density-order {a narrow code first or last gives the same DNL} -body {
+    set early [concat 0 48 [lrepeat 252 64] 80 0]
+    set late [concat 0 80 [lrepeat 252 64] 48 0]
+    lmap counts [list $early $late] {format %.4f [lindex [measure::density [histogram [scratch histogram.txt] $counts]] 0]}
+} -result {0.2500 0.2500}
+
+test density-inl-ramp {a slow drift of the code widths adds up to INL} -body {
+    set counts [list 0]
+    for {set code 1} {$code <= 254} {incr code} {
+        lappend counts [expr {$code <= 127 ? 66 : 62}]
+    }
+    lappend counts 0
+    lmap value [lrange [measure::density [histogram [scratch histogram.txt] $counts]] 0 1] {format %.4f $value}
+} -result {0.0312 3.9688}
+
+test density-missing {a missing histogram fails} -body {
+    measure::density [scratch no_histogram.txt]
+} -returnCodes error -match glob -result {no histogram*}
+
+test density-header {a histogram without its header fails} -body {
+    measure::density [histogram [scratch histogram.txt] {1 2 3 4 5} "codes"]
+} -returnCodes error -match glob -result {*not the header*}
+
+test density-garbled {a garbled count fails} -body {
+    set path [histogram [scratch histogram.txt] {1 2 3 4 5}]
+    set stream [open $path a]
+    puts $stream "5 x7"
+    close $stream
+    measure::density $path
+} -returnCodes error -match glob -result {*is not a code and a count}
+
+test density-skipped-code {a code left out fails} -body {
+    set path [scratch histogram.txt]
+    set stream [open $path w]
+    puts $stream "code hits\n0 1\n1 5\n3 5\n4 5\n5 1"
+    close $stream
+    measure::density $path
+} -returnCodes error -match glob -result {*code 3 where 2 was due}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
