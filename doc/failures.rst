@@ -168,3 +168,8 @@ Model
 - Taking the start latency of the phases deck (start buffer, gate and release, 417 ps at tt) as the model's conversion offset put every short conversion ahead of the ring's phase 0, and the model read positions 4 to 7 there. The block runs time the release but neither path of the gate, so the model takes the two paths as equal apart from the external stop path's half LSB, and its offset is what the first periods gain. The tdc deck's line through the conversions remains the measured offset.
 - A ramp of 64 conversions per LSB left the nominal sample's DNL at exactly 0, or at 1/64 where the ramp fell differently, since each code's count is exact within one conversion. 256 conversions per LSB resolve 0.004 LSB, and the nominal ring at tt gives 0.0078 LSB.
 - The pump deck first enabled the pump 18 ns before its first up slot and read no up current there, because the pump's PMOS mirror takes tens of ns to settle after cpen rises. The calibration enables the pump with the preset, eight cycles before the first pulse, so the deck now runs the pump from its operating point and holds each state for 20 ns, and the half-current setting for 60 ns before its pulses.
+
+Reference gate
+--------------
+
+- With the reference stopped at ready by a three-input NAND whose first input took ref, the tdc, power and model benches at tt stopped with a time step too small at 30.8 ns, during the supply ramp, in `.ci/run`, while ss_cold and ff_hot ran. The same deck converged with ref on the gate's third input (scratch copy of the tdc deck cut to 80 ns, `signoff sim signoff/tdc.toml tdc --corner tt`), and so did the two-input gate it replaced. ref now drives the third input.

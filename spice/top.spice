@@ -19,7 +19,7 @@ actrl [~d_ref ~d_en ~d_cal ~d_rst ~d_done ~d_ck0 ~d_q4 ~d_q3 ~d_q2 ~d_q1 ~d_q0 ~
 * ready is up: the locked logic changes state only on done or en, and a running ref_clk would cost about
 * 0.45 mW in its clock tree and flops (the flow's estimate).
 xreadyb readyb ready VDD VSS sg13g2_inv_1
-xrefg refg_n ref en readyb VDD VSS sg13g2_nand3_1
+xrefg refg_n readyb en ref VDD VSS sg13g2_nand3_1
 xenb en_s en VDD VSS sg13g2_inv_1
 xcalb cal_s cal VDD VSS sg13g2_inv_1
 
