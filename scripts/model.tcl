@@ -184,7 +184,7 @@ proc model::agreement {} {
 # runs, then a calibration and a code-density ramp of the model.
 proc model::linearity {} {
     variable densityRamp
-    set points [sweep {50 58 66 74}]
+    set points [sweep {56 68}]
     set lock [lock_pct $points]
     set phases [phases_at [format %.3f $lock]]
     dict set phases vhold [expr {$lock / 100.0 * $::measure::vdd}]

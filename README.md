@@ -65,8 +65,9 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 - Start rising releases the ring. Each rising edge of phase 0, after a Schmitt buffer, advances the counter. Stop rising steers the tail currents into dummy branches held near the tail level and freezes the ring, the latches sample 100 ps later, and the logic captures count, ck0 and latch bits into static registers about 1.6 ns after stop.
 - Each phase latch has an NMOS and a PMOS input pair feeding one regenerative core, so it decides from 0.2 VDD to 0.8 VDD of common mode. While smp is low the core is equalized and every tail is off. The gate holds smp low in power-down, because a latch that evaluates with its inputs parked draws about 100 uA.
 - A latch, transparent until smp, passes the Schmitt output to the counter and to the sampled ck0, so a tap frozen near its trip point cannot move the count after the capture. The encoder takes the position from the latches. The held ck0 lags the latched position by up to four positions, and never leads it, so ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap, and the encoder adds 8 there.
-- The calibration presets vhold from a replica of the V->I and runs eight steps of one 51.2 ns measurement and one pump pulse, of 8, 4, 2, 2, 1 and 1/2 reference cycles, a second 1/2 and a last 1/2 at half current. The repeated steps take out the error that an up/down mismatch leaves. Lock takes 112 reference cycles (715 ns in the tdc deck).
+- The calibration presets vhold from a replica of the V->I and runs nine steps of one 51.2 ns measurement and one pump pulse, of 8, 4, 2, 2, 1 and 1/2 reference cycles, a second 1/2, and two last 1/2 at half current. The repeated steps take out the error that an up/down mismatch leaves, and with one pump current 10 % strong the lock stays within one last step of 100 ps. Lock takes 123 reference cycles (785 ns in the tdc deck).
 - With cal low at en rising, the logic makes one measurement on the held voltage and asserts ready only for a count of 62 to 65, and otherwise runs the full calibration.
+- Once ready is high, the enable-gated input stage also stops the reference into the logic, which then changes state only on a capture or on en. Clocked, the routed logic would draw about 0.45 mW (the flow's estimate).
 
 ## Layout of the repository
 
@@ -75,21 +76,22 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 | xschem/ | leaf cells: stage, bias, tap, schmitt, latch, tspc, gate, cp, cpbuf, hold |
 | spice/ | core, mirror, ring, counter and the top level tdc, hand-written SPICE above the leaf cells |
 | layout/ | Magic script of the drawn ring core |
-| rtl/ | tdc_ctrl.sv and its single-vector wrapper for d_cosim |
-| benches/ | ngspice decks: tdc, hold, power, stage, startup, cpbuf, latch, ring |
-| scripts/ | Tcl measurements of the decks' waveforms, the generator of the start/stop stimulus, and the generator of the stage schematic |
-| tests/ | tcltest cases of the measurements, the logic testbench, the planted faults |
+| rtl/ | tdc_ctrl.sv, its single-vector wrapper for d_cosim, and tdc_model.sv, the real-number model of gate, ring, counter, latches, pump and hold |
+| benches/ | ngspice decks: tdc, hold, power, leak, stage, startup, cpbuf, latch, ring, jitter, and the block decks of the model (phases, pump, preset, calibrate); model.sv, the calibration and code-density bench of the model |
+| flow/ | configuration and constraints of the logic for the stock OpenROAD flow |
+| scripts/ | Tcl measurements of the decks' waveforms, the model and linearity benches, the power bench, the logic bench runner, the flow script and its netlist converter, the datasheet plots, the generator of the start/stop stimulus, and the generator of the stage schematic |
+| tests/ | tcltest cases of the measurements and plots, the logic testbench and reset test around the model, the planted faults |
 | signoff/ | the sign-off configurations of the converter and of the drawn ring core, the locked limits, the pending list, and in crossings/ the configuration of the block crossings |
-| doc/ | design review table, design failures, block crossings, runs outside CI and the ring core layout |
+| doc/ | datasheet, design review table, design failures, block crossings, runs outside CI and the ring core layout |
 
 ## Building and testing
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification over the corners. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its best figure and every part not built yet.
 
-It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, tclsh with tcltest, and the IHP SG13G2 kit under PDK_ROOT.
+It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts under FLOW_HOME, tclsh with tcltest, and the IHP SG13G2 kit under PDK_ROOT. The datasheet's plots need gnuplot, which CI does not use.
 
-- `make` netlists the schematics, draws the ring core in Magic, builds the logic for d_cosim and runs the tdc deck at the typical corner. `make picture` redraws doc/core.png.
-- `make test` runs the Tcl measurement tests, the logic testbench, `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command of CI (.ci/run).
+- `make` netlists the schematics, draws the ring core in Magic, builds the logic for d_cosim, takes the logic through the stock flow and converts its routed netlist to kit cells, and runs the tdc deck at the typical corner. `make picture` redraws doc/core.png, and `make plots RUN=build/signoff/tdc/spec` redraws the datasheet's plots from a run.
+- `make test` runs the Tcl measurement tests, the logic testbench and reset test, `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command of CI (.ci/run).
 - `make -j2 pump-mismatch` converts at tt with the pump's up or down current 10 % strong, and `make ring-mismatch` runs the ring deck at tt over ten mismatch samples; both stay outside CI and their figures are recorded in the note on runs outside CI.
 - `make -j 2 crossings` runs the stage, startup, cpbuf, ring and hold benches once at each of the five block crossings, outside CI, with the configuration in signoff/crossings/. Its figures are recorded in the Block crossings note under doc/.
 
