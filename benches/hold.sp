@@ -7,7 +7,8 @@ hold: lock, LSB, 20 us power-down at ff_hot with the reference stopped, warm res
 .include ../spice/top.spice
 
 .save v(start) v(stop) v(code) v(ready) v(en) v(xtdc.pre) v(xtdc.up) v(xtdc.dn) v(xtdc.p0) v(xtdc.vhold)
-.tran 50p 21340n 0 2n
+* A step of at most 1 ns: with 2 ns ngspice stopped with a time step too small at 0.183 us at ff_hot.
+.tran 50p 21340n 0 1n
 
 .control
 run

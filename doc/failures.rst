@@ -116,6 +116,7 @@ These figures come from `make crossings`, the stage, startup, cpbuf, ring and ho
 - The ring deck reaches 100 ps only at ff_hot_low, and there with a slope of 0.059 %/mV at the lock point. At the slow crossings the top of the range gives 103.8 and 104.4 ps, at ff_cold and ff_wcs the floor gives 90.5 and 77.6 ps. This is the range problem of the corners, which the crossings make no smaller.
 - In the hold bench at ff_cold, ff_hot_low and ff_wcs the ring makes no edge while the logic checks the held voltage after the 20 us power-down, and phase 0 stays near VDD. At ff_hot_low the loop had locked at 99.8 ps and vhold had moved only 1.5 mV, so the resume recalibrated for this reason alone. The hold deck at ff_hot shows the same, a lock at 73.6 ps and no ring edge during the check. The deck saves no node of the bias or the gate, and the cause is open.
 - At ss_bcs ngspice stopped the hold run with 'Timestep too small' at 0.880 us, during the calibration. A scratch run with reltol 1e-4 in place of 2e-4 ran to the end, locked at 105.9 ps and recalibrated at the resume. The crossings keep the sign-off's options, so `make crossings` still fails on that run.
+
 Ring core layout
 ----------------
 
@@ -172,4 +173,4 @@ Model
 Reference gate
 --------------
 
-- With the reference stopped at ready by a three-input NAND whose first input took ref, the tdc, power and model benches at tt stopped with a time step too small at 30.8 ns, during the supply ramp, in `.ci/run`, while ss_cold and ff_hot ran. The same deck converged with ref on the gate's third input (scratch copy of the tdc deck cut to 80 ns, `signoff sim signoff/tdc.toml tdc --corner tt`), and so did the two-input gate it replaced. ref now drives the third input.
+- With the reference stopped at ready by a three-input NAND whose first input took ref, the tdc, power and model benches at tt stopped with a time step too small at 30.8 ns, during the supply ramp, in `.ci/run`, while ss_cold and ff_hot ran. The same deck converged with ref on the gate's third input (scratch copy of the tdc deck cut to 80 ns, `signoff sim signoff/tdc.toml tdc --corner tt`), and so did the two-input gate it replaced. ref now drives the third input. With ref on the third input, the hold deck at ff_hot stopped the same way at 0.183 us, during the calibration, in the next `.ci/run`. A copy of the deck cut to 300 ns ran through with a largest time step of 1 ns instead of 2 ns, and so did one at reltol 1e-4 (`signoff sim signoff/tdc.toml hold --corner ff_hot`), so the hold deck now steps by at most 1 ns.

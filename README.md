@@ -16,18 +16,21 @@ An 8-bit self-calibrating time-to-digital converter with a 100 ps LSB on IHP SG1
 
 ## Results
 
-The figures below come from the last `.ci/run` in a fresh clone, that is `signoff run` on signoff/tdc.toml and signoff/ring.toml, which ended SIGNOFF OPEN. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim. The converter's rows are judged on the schematic netlists, with the ring core's schematic, because the drawn core still misses rows that the schematic meets (see the ring core layout note). Only ring_startup of the drawn core is judged on its extracted netlist, so the lsb row, which the specification takes on the extracted core, stands on the schematic for now. `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any of these runs.
+The figures below come from `.ci/run` of commit 9b2a77b in a fresh clone, that is `signoff run` on signoff/ring.toml and signoff/tdc.toml, which ended SIGNOFF OPEN for both. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim. The converter's rows are judged on the schematic netlists, with the ring core's schematic, because the drawn core still misses rows that the schematic meets (see the ring core layout note). Only ring_startup of the drawn core is judged on its extracted netlist, so the lsb row, which the specification takes on the extracted core, stands on the schematic for now. Rows marked model come from the real-number model with parameters from transistor runs of the schematic. `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any of these runs. The datasheet (doc/datasheet.rst) gives the same table with the converter's operation and its curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| LSB after calibration | 96 to 104 ps | 99.68 | 128.04 | 74.47 | schematic | tdc | missed at ss_cold and ff_hot |
-| Enable to lock | at most 1000 ns | 714.8 | 714.8 | 714.8 | schematic | tdc | met |
-| 10.0 ns interval against 10 ns / LSB | within 1 code | +0.68 | +1.90 | -0.29 | schematic | tdc | missed at ss_cold |
-| Worst conversion error, typical corner | at most 1 code | 0.800 | | | schematic | tdc | met |
-| Worst conversion error, every corner | at most 1 code | 0.800 | 2.27 | 1.25 | schematic | tdc | missed at ss_cold and ff_hot |
-| LSB drift over a 20 us hold | within 2 % | | | no value | schematic | hold | not measured, the resume recalibrates |
-| Power with the ring running | at most 1.2 mW | 0.988 | | | schematic | power | met |
-| Power-down current, reference running | at most 200 nA | 81.6 | | | schematic | power | met, logic leakage not included |
+| LSB after calibration | 96 to 104 ps | 99.99 | 127.79 | 74.49 | schematic | tdc | missed at ss_cold and ff_hot |
+| Enable to lock | at most 1000 ns | 785.3 | 785.3 | 785.2 | schematic | tdc | met |
+| 10.0 ns interval against 10 ns / LSB | within 1 code | -0.01 | +1.75 | -0.26 | schematic | tdc | missed at ss_cold |
+| Worst conversion error, typical corner | at most 1 code | 0.791 | | | schematic | tdc | met |
+| Worst conversion error, every corner | at most 1 code | 0.791 | 2.28 | 1.23 | schematic | tdc | missed at ss_cold and ff_hot |
+| LSB drift over a 20 us hold | within 2 % | | | no value | schematic | hold | not measured, see below |
+| Power with the ring running | at most 1.2 mW | 0.980 | | | schematic | power | met |
+| Power-down current, reference running | at most 200 nA | 180.3 | | | schematic and routed logic | power | met: 82.5 analog, 97.7 logic |
+| Model's locked LSB against the transistors' | within 2 % | +0.09 | -0.18 | +0.04 | model and schematic | model | met |
+| DNL, worst of 10 mismatch samples | at most 0.5 LSB | 0.195 | | | model | linearity | met |
+| INL, worst of 10 mismatch samples | at most 1 LSB | 0.219 | | | model | linearity | met |
 | Stage hysteresis at the floor current | at most 5 mV | 0.25 | 0.00 | 0.25 | schematic | stage | met |
 | Same, worst of 10 mismatch samples | at most 5 mV | 0.25 | | | schematic | stage | met |
 | Ring periods within 50 ns of start-up | at least 10 | 30 | none | 82 | schematic | startup | missed at ss_cold |
@@ -35,13 +38,17 @@ The figures below come from the last `.ci/run` in a fresh clone, that is `signof
 | Pump buffer phase margin, worst of both vhold ends | at least 60 deg | 90.8 | 88.3 | 86.5 | schematic | cpbuf | met |
 | Phase latch, slowest decision on 20 mV from 0.2 to 0.8 VDD | at most 0.5 ns | 0.463 | 1.075 | 0.300 | schematic | latch | missed at ss_cold |
 | Phase latch cases not resolved or not held | none | 0 | 0 | 0 | schematic | latch | met |
+| Logic bench failures | none | 0 of 2902 | | | model and RTL | logic | met |
+| Unknown outputs after reset | none | 0 | | | model and RTL | logic | met |
+| Flow: worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | +0.381, +0.123 | | | routed logic | flow | met |
+| Flow: routing, DRC and antenna violations | none | 0 | | | routed logic | flow | met |
 | Drawn core: DRC errors, LVS | zero, match | 0, match | | | layout | ring.toml | met |
-| Lock within 500 ns (stretch) | at most 500 ns | 714.8 | 714.8 | 714.8 | schematic | tdc | missed, gates nothing |
-| DNL, INL, model agreement, logic bench and reset, flow | | | | | | | not built |
+| Lock within 500 ns (stretch) | at most 500 ns | 785.3 | 785.3 | 785.2 | schematic | tdc | missed, gates nothing |
+| DNL within 0.25 LSB (stretch) | at most 0.25 LSB | 0.195 | | | model | linearity | met, gates nothing |
 
-Further figures of the same run: the open-loop LSB at the preset is 101.81 ps at tt, 178.74 ps at ss_cold and 67.73 ps at ff_hot. A straight line through the conversions has an offset of +0.45 codes at tt, +1.66 at ss_cold and -0.87 at ff_hot, with gains of 1.000, 1.000 and 1.002. vhold moves 21.2 mV in the preset's last two reference cycles at tt. The hold row has no value at ff_hot, because the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The faults stage_sizes_exchanged (no_latch) and tap_wrong_phase (lvs of the drawn core) are caught.
+Further figures of the same run: the open-loop LSB at the preset is 101.82 ps at tt, 178.75 ps at ss_cold and 67.72 ps at ff_hot. A straight line through the conversions has an offset of +0.39 codes at tt, +1.76 at ss_cold and -0.87 at ff_hot, with gains of 1.000, 0.997 and 1.002. vhold moves 21.2 mV in the preset's last two reference cycles at tt. The model locks at 739.2, 337.2 and 1273.0 mV, the transistors at 737.8, 343.8 and 1239.8 mV; at ss_cold and ff_hot both end where the search's reach or the ring's floor stops them, so there the agreement shows that the model follows the preset, the pump and the range, not a lock at 100 ps. In that run the hold deck at ff_hot stopped with a time step too small at 0.183 us, during the calibration. A copy cut to 300 ns ran through with a largest step of 1 ns, which the deck now uses. Before the reference gate changed, the deck ran through and gave no drift figure either: the ring cannot be slowed to 800 ps at ff_hot, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The flow puts 765 cells on 9551 um2 of cell area, and estimates the logic at 0.45 mW while it calibrates with ref_clk running and 0.85 mW converting once per reference cycle after lock (OpenROAD's estimate, typical corner); neither is in run_mw, where the logic runs in d_cosim, and after ready the input stage stops ref_clk. The faults stage_sizes_exchanged (no_latch), crossed_taps (dnl), last_pulse_full (logic_bench) and tap_wrong_phase (lvs of the drawn core) are caught.
 
-The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew, the eight tap intervals and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. Its figures here come from `signoff sim signoff/tdc.toml ring --corner tt,ss_cold,ff_hot` one commit before smp was held low in power-down, a change that does not act while en is high. At tt it locks at vhold 739.5 mV with S = 0.145 %/mV, a start offset of 0.11 LSB over the first ten periods, 3.1 ps of skew between the two outputs of a stage, tap intervals within 0.7 % of each other, and 2 freeze misses in 8 stops, both toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 74.5 ps at the floor, so 100 ps lies outside the range at both (1 and 2 freeze misses in 8). Runs outside CI (pump mismatch, ring mismatch) and the block crossings have notes of their own under doc/. Every open row and part stands in signoff/pending with its reason.
+The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew, the eight tap intervals and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. Its figures here come from `signoff sim signoff/tdc.toml ring --corner tt,ss_cold,ff_hot` before the logic's ninth step and the gated reference, neither of which acts in that deck. At tt it locks at vhold 739.5 mV with S = 0.145 %/mV, a start offset of 0.11 LSB over the first ten periods, 3.1 ps of skew between the two outputs of a stage, tap intervals within 0.7 % of each other, and 2 freeze misses in 8 stops, both toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 74.5 ps at the floor, so 100 ps lies outside the range at both (1 and 2 freeze misses in 8). The jitter deck (`signoff sim signoff/tdc.toml jitter --corner tt,ss_cold,ff_hot`, run on the stage and bias netlists of the same commit) gives an estimate from .noise, since ngspice has no periodic noise analysis: 276 fs of period jitter at tt (128 fs at ss_cold, 291 fs at ff_hot), and 1.56 ps accumulated over a full-scale conversion of 32 periods at tt. Runs outside CI (pump mismatch, ring mismatch) and the block crossings have notes of their own under doc/. Every open row and part stands in signoff/pending with its reason.
 
 ## Ports
 
@@ -97,4 +104,4 @@ It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog,
 
 ## Run times
 
-`.ci/run` in a fresh clone on this 8-core machine took 1396 s of wall time (23.3 min, within the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 813 project tests passed and none failed. The long transistor runs of that CI run, one thread each and started together, took 11.1 min (tdc at ss_cold), 13.6 min (power at tt), 16.0 min (tdc at tt), 20.5 min (hold at ff_hot) and 21.0 min (tdc at ff_hot), 82.2 min in all; the two runs at ff_hot stay above the 20-minute target. The drawn core's configuration (DRC, LVS, extraction, start-up at three corners and its layout fault) takes about 3 minutes of it. On a 2-core machine the long runs alone would take about 41 minutes of wall time, which is an estimate, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
+`.ci/run` of commit 9b2a77b in a fresh clone on this 8-core machine took 2688 s of wall time (44.8 min, above the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 3033 project tests passed and none failed. Of that, the build with the stock flow took about 6 minutes, the drawn core's configuration about 3, the converter's rows 30.6 and its planted faults 7.5, the crossed taps rerunning the ten linearity samples. Eight runs share the cores at once, so the long transistor runs took longer than alone: 14.9 min (tdc at ss_cold), 16.0 (model at ss_cold), 19.0 (power at tt), 20.2 (tdc at tt), 21.1 (model at tt), 24.4 (tdc at ff_hot) and 24.4 (model at ff_hot), 140 min in all; the hold run at ff_hot stopped after 28 s in that run and takes about 20 min when it runs through. A linearity sample takes under 2 minutes. On a 2-core machine the whole run would take about 110 minutes of wall time, close to CI's 120-minute limit; that is an estimate from the sum of the run times, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
