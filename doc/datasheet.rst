@@ -270,7 +270,11 @@ The plots are drawn by `make plots RUN=build/signoff/tdc/spec` (scripts/plots.tc
 
    vhold from power-up to lock, tdc bench, schematic, at each corner.
 
-The hold drift is not drawn: the hold bench at ff_hot stopped with a time step too small in that run, and where it runs through it gives no drift figure, because the ring cannot be slowed to 800 ps there and the warm resume recalibrates.
+.. figure:: hold.png
+
+   vhold over the 20 us power-down at ff_hot, hold bench, schematic, from the `.ci/run` of the next commit, aa99096, where the hold deck steps by at most 1 ns.
+
+The hold bench gives no drift figure at ff_hot, because the ring cannot be slowed to 800 ps there and the warm resume recalibrates. Its waveform shows vhold falling 17.3 mV over the power-down from 1.24 V, about 8 nA on the 9.2 pF of the bcs corner, against the 1.5 nA that the hold budget allows. At a slope of 0.15 %/mV that would move a locked LSB by 2.6 %.
 
 Open limits
 -----------

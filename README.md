@@ -46,7 +46,7 @@ The figures below come from `.ci/run` of commit 9b2a77b in a fresh clone, that i
 | Lock within 500 ns (stretch) | at most 500 ns | 785.3 | 785.3 | 785.2 | schematic | tdc | missed, gates nothing |
 | DNL within 0.25 LSB (stretch) | at most 0.25 LSB | 0.195 | | | model | linearity | met, gates nothing |
 
-Further figures of the same run: the open-loop LSB at the preset is 101.82 ps at tt, 178.75 ps at ss_cold and 67.72 ps at ff_hot. A straight line through the conversions has an offset of +0.39 codes at tt, +1.76 at ss_cold and -0.87 at ff_hot, with gains of 1.000, 0.997 and 1.002. vhold moves 21.2 mV in the preset's last two reference cycles at tt. The model locks at 739.2, 337.2 and 1273.0 mV, the transistors at 737.8, 343.8 and 1239.8 mV; at ss_cold and ff_hot both end where the search's reach or the ring's floor stops them, so there the agreement shows that the model follows the preset, the pump and the range, not a lock at 100 ps. In that run the hold deck at ff_hot stopped with a time step too small at 0.183 us, during the calibration. A copy cut to 300 ns ran through with a largest step of 1 ns, which the deck now uses. Before the reference gate changed, the deck ran through and gave no drift figure either: the ring cannot be slowed to 800 ps at ff_hot, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. The flow puts 765 cells on 9551 um2 of cell area, and estimates the logic at 0.45 mW while it calibrates with ref_clk running and 0.85 mW converting once per reference cycle after lock (OpenROAD's estimate, typical corner); neither is in run_mw, where the logic runs in d_cosim, and after ready the input stage stops ref_clk. The faults stage_sizes_exchanged (no_latch), crossed_taps (dnl), last_pulse_full (logic_bench) and tap_wrong_phase (lvs of the drawn core) are caught.
+Further figures of the same run: the open-loop LSB at the preset is 101.82 ps at tt, 178.75 ps at ss_cold and 67.72 ps at ff_hot. A straight line through the conversions has an offset of +0.39 codes at tt, +1.76 at ss_cold and -0.87 at ff_hot, with gains of 1.000, 0.997 and 1.002. vhold moves 21.2 mV in the preset's last two reference cycles at tt. The model locks at 739.2, 337.2 and 1273.0 mV, the transistors at 737.8, 343.8 and 1239.8 mV; at ss_cold and ff_hot both end where the search's reach or the ring's floor stops them, so there the agreement shows that the model follows the preset, the pump and the range, not a lock at 100 ps. In that run the hold deck at ff_hot stopped with a time step too small at 0.183 us, during the calibration. A copy cut to 300 ns ran through with a largest step of 1 ns, which the deck now uses. In the `.ci/run` of the next commit, aa99096, it ran through and gave no drift figure: the ring cannot be slowed to 800 ps at ff_hot, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. Its waveform shows vhold falling 17.3 mV over the power-down from 1.24 V, about 8 nA on 9.2 pF, against the 1.5 nA that the hold budget allows. The flow puts 765 cells on 9551 um2 of cell area, and estimates the logic at 0.45 mW while it calibrates with ref_clk running and 0.85 mW converting once per reference cycle after lock (OpenROAD's estimate, typical corner); neither is in run_mw, where the logic runs in d_cosim, and after ready the input stage stops ref_clk. The faults stage_sizes_exchanged (no_latch), crossed_taps (dnl), last_pulse_full (logic_bench) and tap_wrong_phase (lvs of the drawn core) are caught.
 
 The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew, the eight tap intervals and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. Its figures here come from `signoff sim signoff/tdc.toml ring --corner tt,ss_cold,ff_hot` before the logic's ninth step and the gated reference, neither of which acts in that deck. At tt it locks at vhold 739.5 mV with S = 0.145 %/mV, a start offset of 0.11 LSB over the first ten periods, 3.1 ps of skew between the two outputs of a stage, tap intervals within 0.7 % of each other, and 2 freeze misses in 8 stops, both toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 74.5 ps at the floor, so 100 ps lies outside the range at both (1 and 2 freeze misses in 8). The jitter deck (`signoff sim signoff/tdc.toml jitter --corner tt,ss_cold,ff_hot`, run on the stage and bias netlists of the same commit) gives an estimate from .noise, since ngspice has no periodic noise analysis: 276 fs of period jitter at tt (128 fs at ss_cold, 291 fs at ff_hot), and 1.56 ps accumulated over a full-scale conversion of 32 periods at tt. Runs outside CI (pump mismatch, ring mismatch) and the block crossings have notes of their own under doc/. Every open row and part stands in signoff/pending with its reason.
 
@@ -104,4 +104,4 @@ It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog,
 
 ## Run times
 
-`.ci/run` of commit 9b2a77b in a fresh clone on this 8-core machine took 2688 s of wall time (44.8 min, above the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 3033 project tests passed and none failed. Of that, the build with the stock flow took about 6 minutes, the drawn core's configuration about 3, the converter's rows 30.6 and its planted faults 7.5, the crossed taps rerunning the ten linearity samples. Eight runs share the cores at once, so the long transistor runs took longer than alone: 14.9 min (tdc at ss_cold), 16.0 (model at ss_cold), 19.0 (power at tt), 20.2 (tdc at tt), 21.1 (model at tt), 24.4 (tdc at ff_hot) and 24.4 (model at ff_hot), 140 min in all; the hold run at ff_hot stopped after 28 s in that run and takes about 20 min when it runs through. A linearity sample takes under 2 minutes. On a 2-core machine the whole run would take about 110 minutes of wall time, close to CI's 120-minute limit; that is an estimate from the sum of the run times, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
+`.ci/run` of commit 9b2a77b in a fresh clone on this 8-core machine took 2688 s of wall time (44.8 min, above the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 3033 project tests passed and none failed. Of that, the build with the stock flow took about 6 minutes, the drawn core's configuration about 3, the converter's rows 30.6 and its planted faults 7.5, the crossed taps rerunning the ten linearity samples. Eight runs share the cores at once, so the long transistor runs took longer than alone: 14.9 min (tdc at ss_cold), 16.0 (model at ss_cold), 19.0 (power at tt), 20.2 (tdc at tt), 21.1 (model at tt), 24.4 (tdc at ff_hot) and 24.4 (model at ff_hot), 140 min in all; the hold run at ff_hot stopped after 28 s in that run and takes about 20 min when it runs through. A linearity sample takes under 2 minutes. The next `.ci/run`, of commit aa99096, with the same figures and the hold deck now running through, took 2509 s (41.8 min): tdc 16.8, 12.0 and 21.8 min at tt, ss_cold and ff_hot, model 19.9, 14.7 and 23.0, power 15.9 and hold 23.5 at ff_hot. On a 2-core machine the whole run would take about 110 minutes of wall time, close to CI's 120-minute limit; that is an estimate from the sum of the run times, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
