@@ -11,16 +11,12 @@ namespace eval model {
     variable densityRamp 256                                  ;# conversions per LSB
 }
 
-proc model::file_in {folder name} {
-    return [file join $folder $name]
-}
-
 # BLOCK RUNS
 
 # LSB of a free run at vhold = pct % of vdd, or nothing where the ring stalls.
 proc model::sweep_point {pct} {
     set folder [simulate phases sweep_$pct [dict create hold_pct $pct edges 14]]
-    set table [measure::load [file_in $folder phases.txt]]
+    set table [measure::load [file join $folder phases.txt]]
     lassign [measure::free_run $table] release end edges
     if {[llength $edges] < 14} {
         return ""
@@ -51,7 +47,7 @@ proc model::lock_pct {points} {
 
 proc model::phases_at {pct} {
     set folder [simulate phases phases [dict create hold_pct $pct edges 30]]
-    return [measure::phases [measure::load [file_in $folder phases.txt]]]
+    return [measure::phases [measure::load [file join $folder phases.txt]]]
 }
 
 proc model::pump_table {} {
@@ -59,7 +55,7 @@ proc model::pump_table {} {
     set cap [decks::figure $folder cap_pf]
     set rows {}
     foreach share {0.1 0.3 0.5 0.7 0.9} {
-        set table [file_in $folder pump_$share.txt]
+        set table [file join $folder pump_$share.txt]
         lappend rows [list [expr {$share * $::measure::vdd}] [measure::pump [measure::load $table]]]
     }
     return [list [expr {$cap * 1e-12}] $rows]
@@ -67,7 +63,7 @@ proc model::pump_table {} {
 
 proc model::preset_run {} {
     set folder [simulate preset preset {}]
-    return [measure::preset [measure::load [file_in $folder preset.txt]]]
+    return [measure::preset [measure::load [file join $folder preset.txt]]]
 }
 
 # PARAMETER FILE
@@ -167,7 +163,7 @@ proc model::agreement {} {
     set modelled [run_model $parameters 0]
 
     set folder [simulate calibrate calibrate {}]
-    set transistors [measure::calibration [measure::load [file_in $folder calibrate.txt]]]
+    set transistors [measure::calibration [measure::load [file join $folder calibrate.txt]]]
     set lsbModel [expr {[dict get $modelled lsb_ps] * 1e-12}]
     set lsbCircuit [dict get $transistors lsb]
     return [join [list \
