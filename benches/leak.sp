@@ -11,8 +11,8 @@ vlogic vdd 0 {vdd}
 * smp low holds ck0 and cnt[3:0] at 0 and clr clears cnt[4]; done and rst are low, cal stays high as in the
 * power deck, and the phase latches keep the last conversion's position 0 (lat 1110_0001).
 
-* aen cal ck0 cnt[0:4] code[0:7] cpen cstart cstop dn done en half iso lat[0:7] mode ovf pre ready ref_clk rst up
-xlogic aen vdd 0 0 0 0 0 0
+* aen band[0:1] cal ck0 cnt[0:4] code[0:7] cpen cstart cstop dn done en half iso lat[0:7] mode ovf pre ready ref_clk rst up
+xlogic aen band0 band1 vdd 0 0 0 0 0 0
 + code0 code1 code2 code3 code4 code5 code6 code7
 + cpen cstart cstop dn 0 0 half iso
 + vdd 0 0 0 0 vdd vdd vdd

@@ -10,12 +10,13 @@ module model_bench;
   logic [4:0] cnt;
   logic [7:0] lat;
   logic       aen, pre, iso, cpen, up, dn, half, mode, cstart, cstop, ready, ovf;
+  logic [1:0] band;
   logic [7:0] code;
 
   tdc_ctrl ctrl (.*);
 
   tdc_model ring (
-    .aen, .pre, .iso, .cpen, .up, .dn, .half, .mode, .cstart, .cstop, .start, .stop,
+    .aen, .pre, .iso, .cpen, .up, .dn, .half, .mode, .cstart, .cstop, .start, .stop, .band,
     .rst, .done, .ck0, .cnt, .lat
   );
 
@@ -64,7 +65,7 @@ module model_bench;
       lock_cycles++;
     end
     if (!ready) $fatal(1, "no lock within 400 reference cycles");
-    lsb = ring.lsb_at(ring.vhold);
+    lsb = ring.lsb_at(ring.band_of(band), ring.vhold);
     $display("lock_ns = %0.3f", $realtime - t_en);
     $display("vhold_lock_mv = %0.3f", ring.vhold * 1e3);
     $display("lsb_ps = %0.4f", lsb);

@@ -30,5 +30,5 @@ set_input_delay -clock done -min 1.0 [get_ports {ck0 cnt[*] lat[*]}]
 
 # OUTPUTS
 set_load 0.003 [all_outputs]
-set_output_delay -clock ref_clk 1.28 [get_ports {aen pre iso cpen up dn half mode cstart cstop ready}]
+set_output_delay -clock ref_clk 1.28 [get_ports {aen pre iso cpen up dn half mode cstart cstop ready band[*]}]
 set_output_delay -clock done 20.0 [get_ports {code[*] ovf}]

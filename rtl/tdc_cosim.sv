@@ -3,7 +3,7 @@
 
 module tdc_cosim (
   input  logic [18:0] din,   // ref en cal rst done ck0 cnt[4:0] lat[7:0]
-  output logic [19:0] dout   // aen pre iso cpen up dn half mode cstart cstop ready ovf code[7:0]
+  output logic [21:0] dout   // aen pre iso cpen up dn half mode cstart cstop ready band[1:0] ovf code[7:0]
 );
 
   tdc_ctrl ctrl (
@@ -15,17 +15,18 @@ module tdc_cosim (
     .ck0     (din[13]),
     .cnt     (din[12:8]),
     .lat     (din[7:0]),
-    .aen     (dout[19]),
-    .pre     (dout[18]),
-    .iso     (dout[17]),
-    .cpen    (dout[16]),
-    .up      (dout[15]),
-    .dn      (dout[14]),
-    .half    (dout[13]),
-    .mode    (dout[12]),
-    .cstart  (dout[11]),
-    .cstop   (dout[10]),
-    .ready   (dout[9]),
+    .aen     (dout[21]),
+    .pre     (dout[20]),
+    .iso     (dout[19]),
+    .cpen    (dout[18]),
+    .up      (dout[17]),
+    .dn      (dout[16]),
+    .half    (dout[15]),
+    .mode    (dout[14]),
+    .cstart  (dout[13]),
+    .cstop   (dout[12]),
+    .ready   (dout[11]),
+    .band    (dout[10:9]),
     .ovf     (dout[8]),
     .code    (dout[7:0])
   );

@@ -21,6 +21,7 @@ module tdc_ctrl (
   output logic       cstart,
   output logic       cstop,
   output logic       ready,
+  output logic [1:0] band,
   output logic       ovf,
   output logic [7:0] code
 );
@@ -29,12 +30,20 @@ module tdc_ctrl (
     IDLE, WAKE, PRESET, ARM, RUN, READ, PULSE, OPEN, LOCKED
   } state_t;
 
-  localparam logic [3:0] LAST_STEP   = 4'd8;
-  localparam logic [3:0] FIRST_HALF  = 4'd5;  // steps from here pulse for the high phase of ref_clk
-  localparam logic [3:0] LOW_PUMP    = 4'd7;  // steps from here pulse at half the pump current
-  localparam logic [6:0] TARGET      = 7'd64;
-  localparam logic [6:0] WINDOW_LOW  = 7'd62;
-  localparam logic [6:0] WINDOW_HIGH = 7'd65;
+  localparam logic [3:0] LAST_STEP    = 4'd8;
+  localparam logic [3:0] FIRST_HALF   = 4'd5;  // steps from here pulse for the high phase of ref_clk
+  localparam logic [3:0] LOW_PUMP     = 4'd7;  // steps from here pulse at half the pump current
+  localparam logic [6:0] TARGET       = 7'd64;
+  localparam logic [6:0] WINDOW_LOW   = 7'd62;
+  localparam logic [6:0] WINDOW_HIGH  = 7'd65;
+  localparam logic [6:0] BAND_LIMIT_1 = 7'd18;  // two-cycle count above which the middle band is taken
+  localparam logic [6:0] BAND_LIMIT_2 = 7'd18;  // and above which, in the middle band, the weakest
+
+  // BAND CODES
+  // Thermometer code of the tail finger groups that are switched off.
+  localparam logic [1:0] STRONG = 2'b00;
+  localparam logic [1:0] MIDDLE = 2'b01;
+  localparam logic [1:0] WEAK   = 2'b11;
 
   // ENABLE SYNCHRONISER
   logic en_meta, en_sync;
@@ -76,46 +85,64 @@ module tdc_ctrl (
     endcase
   endfunction
 
+  // Only the three codes that a calibration writes count as a band. An unknown or 2'b10 left in the
+  // register by power-up falls to the default arm, so a resume from it recalibrates.
+  function automatic logic written(input logic [1:0] value);
+    case (value)
+      STRONG, MIDDLE, WEAK: return 1'b1;
+      default:              return 1'b0;
+    endcase
+  endfunction
+
   // SEQUENCER
   state_t     state, state_next;
   logic [3:0] timer, timer_next;  // cycles left in the state, minus one
   logic [3:0] step, step_next;
-  logic       check, check_next;  // warm-resume measurement, pump disconnected
-  logic       raise, raise_next;  // pulse direction, up when the ring is fast
+  logic       check, check_next;    // warm-resume measurement, pump disconnected
+  logic       choose, choose_next;  // band choice, two-cycle measurements
+  logic       raise, raise_next;    // pulse direction, up when the ring is fast
+  logic [1:0] band_q, band_next;
 
+  // Every state that holds cstart low keeps the ring in reset, so a run follows a preset or a pulse at
+  // once. The only arm cycle left is the one after a band change, for the tail groups to settle.
   always_comb begin
-    state_next = state;
-    timer_next = timer == 4'd0 ? 4'd0 : timer - 4'd1;
-    step_next  = step;
-    check_next = check;
-    raise_next = raise;
+    state_next  = state;
+    timer_next  = timer == 4'd0 ? 4'd0 : timer - 4'd1;
+    step_next   = step;
+    check_next  = check;
+    choose_next = choose;
+    raise_next  = raise;
+    band_next   = band_q;
 
     case (state)
       IDLE:
-        if (en_sync && cal_q) begin
-          state_next = PRESET;
-          timer_next = 4'd7;
+        if (en_sync && (cal_q || !written(band_q))) begin
+          state_next  = PRESET;
+          timer_next  = 4'd7;
+          choose_next = 1'b1;
+          band_next   = STRONG;
         end else if (en_sync) begin
           state_next = WAKE;
-          timer_next = 4'd3;
+          timer_next = 4'd4;
+          check_next = 1'b1;
         end
 
       WAKE:
         if (timer == 4'd0) begin
-          state_next = ARM;
-          check_next = 1'b1;
+          state_next = RUN;
+          timer_next = 4'd7;
         end
 
       PRESET:
         if (timer == 4'd0) begin
-          state_next = ARM;
+          state_next = RUN;
+          timer_next = choose ? 4'd1 : 4'd7;
           step_next  = 4'd0;
-          check_next = 1'b0;
         end
 
       ARM: begin
         state_next = RUN;
-        timer_next = 4'd7;
+        timer_next = 4'd1;
       end
 
       RUN:
@@ -125,10 +152,23 @@ module tdc_ctrl (
         if (check) begin
           if (count >= WINDOW_LOW && count <= WINDOW_HIGH) begin
             state_next = OPEN;
-            timer_next = 4'd1;
           end else begin
-            state_next = PRESET;
-            timer_next = 4'd7;
+            state_next  = PRESET;
+            timer_next  = 4'd7;
+            check_next  = 1'b0;
+            choose_next = 1'b1;
+            band_next   = STRONG;
+          end
+        end else if (choose) begin
+          // The band changes on the edge that ends the read, as the ring leaves its halt for reset.
+          if (band_q == STRONG && count > BAND_LIMIT_1) begin
+            state_next = ARM;
+            band_next  = MIDDLE;
+          end else begin
+            state_next  = PRESET;
+            timer_next  = 4'd5;
+            choose_next = 1'b0;
+            if (band_q == MIDDLE && count > BAND_LIMIT_2) band_next = WEAK;
           end
         end else begin
           state_next = PULSE;
@@ -140,15 +180,14 @@ module tdc_ctrl (
         if (timer == 4'd0) begin
           if (step == LAST_STEP) begin
             state_next = OPEN;
-            timer_next = 4'd1;
           end else begin
-            state_next = ARM;
+            state_next = RUN;
+            timer_next = 4'd7;
             step_next  = step + 4'd1;
           end
         end
 
-      OPEN:
-        if (timer == 4'd0) state_next = LOCKED;
+      OPEN: state_next = LOCKED;
 
       default: ;
     endcase
@@ -156,22 +195,29 @@ module tdc_ctrl (
 
   always_ff @(posedge ref_clk or negedge en)
     if (!en) begin
-      state <= IDLE;
-      timer <= 4'd0;
-      step  <= 4'd0;
-      check <= 1'b0;
-      raise <= 1'b0;
+      state  <= IDLE;
+      timer  <= 4'd0;
+      step   <= 4'd0;
+      check  <= 1'b0;
+      choose <= 1'b0;
+      raise  <= 1'b0;
     end else begin
-      state <= state_next;
-      timer <= timer_next;
-      step  <= step_next;
-      check <= check_next;
-      raise <= raise_next;
+      state  <= state_next;
+      timer  <= timer_next;
+      step   <= step_next;
+      check  <= check_next;
+      choose <= choose_next;
+      raise  <= raise_next;
     end
+
+  // The band register has no reset, so the band is kept through power-down together with vhold.
+  always_ff @(posedge ref_clk)
+    band_q <= band_next;
 
   // REGISTERED OUTPUTS
   // Control outputs come from flops loaded from the next state, to keep glitches off the analog blocks.
   logic aen_q, pre_q, iso_q, cpen_q, mode_q, cstart_q, cstop_q, ready_q, half_q;
+  logic [1:0] band_out;
   logic up_full, dn_full, up_half, dn_half;
   logic aen_next, measuring, searching, pulsing, short_pulse;
 
@@ -185,8 +231,10 @@ module tdc_ctrl (
     if (!en) begin
       {aen_q, pre_q, iso_q, cpen_q, mode_q, cstart_q, cstop_q, ready_q, half_q} <= '0;
       {up_full, dn_full, up_half, dn_half} <= '0;
+      band_out <= STRONG;
     end else begin
       aen_q    <= aen_next;
+      band_out <= aen_next ? band_next : STRONG;
       pre_q    <= state_next == PRESET;
       iso_q    <= state_next == PRESET || searching;
       cpen_q   <= state_next == PRESET || searching;
@@ -222,6 +270,7 @@ module tdc_ctrl (
   assign cstart = cstart_q;
   assign cstop  = cstop_q;
   assign ready  = ready_q;
+  assign band   = band_out;
 
   // CONVERSION CAPTURE
   // The TSPC counter is dynamic, so done takes a static copy of every input of the code. The reset value is

@@ -14,6 +14,7 @@ module tdc_model (
   input  logic       cstop,
   input  logic       start,
   input  logic       stop,
+  input  logic [1:0] band,
   output logic       rst,
   output logic       done,
   output logic       ck0,
@@ -23,6 +24,7 @@ module tdc_model (
 
   localparam int POINTS = 64;
   localparam int CURVE  = 512;
+  localparam int BANDS  = 3;
 
   // Every delay of the model is computed at run time.
   // verilator lint_off ZERODLY
@@ -30,9 +32,9 @@ module tdc_model (
   // PARAMETERS
   // Every value below is replaced by load() with figures of transistor block runs at one corner.
   // The defaults are an ideal converter at 100 ps, for benches that need no corner.
-  int  lsb_points;                  // LSB against vhold, running points only
-  real lsb_vhold [POINTS];          // V
-  real lsb_ps    [POINTS];
+  int  lsb_points [BANDS];          // LSB against vhold per band, running points only
+  real lsb_vhold  [BANDS][POINTS];  // V
+  real lsb_ps     [BANDS][POINTS];
   int  pump_points;                 // pump current against vhold
   real pump_vhold [POINTS];         // V
   real pump_up    [POINTS];         // A, full current
@@ -41,9 +43,9 @@ module tdc_model (
   real cap;                         // F on vhold
   real supply;                      // V, the rails bound vhold
   real leak;                        // A out of vhold with the pump and preset off
-  real preset_v;                    // V that the preset settles to
+  real preset_v [BANDS];            // V that the preset settles to in each band, negative where not given
   real preset_tau;                  // ns
-  int  curve_points;                // preset response from 0 V, 1 ns apart; none for an exponential
+  int  curve_points;                // band 0 preset response from 0 V, 1 ns apart; none for an exponential
   real curve [CURVE];               // V
   real rise_frac [8];               // latch k input crosses upward, in periods after latch 0
   real fall_frac [8];               // and downward
@@ -69,11 +71,24 @@ module tdc_model (
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
   endfunction
 
-  function automatic real lsb_at(input real v);
-    if (lsb_points == 1 || v <= lsb_vhold[0]) return lsb_ps[0];
-    for (int i = 1; i < lsb_points; i++)
-      if (v <= lsb_vhold[i]) return line(v, lsb_vhold[i-1], lsb_ps[i-1], lsb_vhold[i], lsb_ps[i]);
-    return lsb_ps[lsb_points-1];
+  // Band index of the band lines, -1 for 2'b10 or an unknown, which the logic never drives.
+  function automatic int band_of(input logic [1:0] lines);
+    case (lines)
+      2'b00:   return 0;
+      2'b01:   return 1;
+      2'b11:   return 2;
+      default: return -1;
+    endcase
+  endfunction
+
+  function automatic real lsb_at(input int b, input real v);
+    int n;
+    if (b < 0 || b >= BANDS) $fatal(1, "tdc_model: no band %0d", b);
+    n = lsb_points[b];
+    if (n == 1 || v <= lsb_vhold[b][0]) return lsb_ps[b][0];
+    for (int i = 1; i < n; i++)
+      if (v <= lsb_vhold[b][i]) return line(v, lsb_vhold[b][i-1], lsb_ps[b][i-1], lsb_vhold[b][i], lsb_ps[b][i]);
+    return lsb_ps[b][n-1];
   endfunction
 
   function automatic real pump_at(input real v, input int dir);
@@ -93,12 +108,19 @@ module tdc_model (
   endfunction
 
   // IDEAL DEFAULTS
+  // The middle and weakest bands run 1.5 and 2.2 times slower than the strongest at any vhold, and each
+  // band's preset lands on 100 ps.
   task automatic ideal();
-    lsb_points   = 2;
-    lsb_vhold[0] = 0.0;
-    lsb_ps[0]    = 50.0;
-    lsb_vhold[1] = 1.2;
-    lsb_ps[1]    = 150.0;
+    real scale [BANDS];
+    scale = '{1.0, 1.5, 2.2};
+    for (int b = 0; b < BANDS; b++) begin
+      lsb_points[b]   = 2;
+      lsb_vhold[b][0] = 0.0;
+      lsb_ps[b][0]    = 40.0 * scale[b];
+      lsb_vhold[b][1] = 1.2;
+      lsb_ps[b][1]    = 160.0 * scale[b];
+      preset_v[b]     = (100.0 / scale[b] - 40.0) / 100.0;
+    end
     pump_points   = 1;
     pump_vhold[0] = 0.6;
     pump_up[0]    = 16e-6;
@@ -107,7 +129,6 @@ module tdc_model (
     cap        = 10e-12;
     supply     = 1.2;
     leak       = 0.0;
-    preset_v   = 0.6;
     preset_tau = 5.0;
     curve_points = 0;
     for (int k = 0; k < 8; k++) begin
@@ -125,13 +146,21 @@ module tdc_model (
 
   // PARAMETER FILE
   // One entry a line: a name and its values. lsb and pump entries add a point each, in rising vhold.
+  //   lsb BAND VHOLD_V LSB_PS     band 0 strongest (lines 00), 1 middle (01), 2 weakest (11)
+  //   preset_v BAND VHOLD_V
+  //   curve VHOLD_V               band 0 preset response from 0 V, 1 ns apart
+  // Band 0 is required, since every cold calibration starts in it. A band without lsb points or preset
+  // stops the run when the logic selects it.
   task automatic load(input string path);
-    int              file, got, k;
+    int              file, got, k, b;
     logic [8*16-1:0] name;  // an entry's name, as $fscanf stores %s
-    real             a, b, c;
+    real             a, c, d;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "tdc_model: cannot open %s", path);
-    lsb_points   = 0;
+    for (b = 0; b < BANDS; b++) begin
+      lsb_points[b] = 0;
+      preset_v[b]   = -1.0;
+    end
     pump_points  = 0;
     curve_points = 0;
     while (!$feof(file)) begin
@@ -139,17 +168,25 @@ module tdc_model (
       if (got != 1) break;
       case (name)
         "lsb": begin
-          got = $fscanf(file, " %f %f", a, b);
-          if (lsb_points >= POINTS) $fatal(1, "tdc_model: more than %0d lsb points", POINTS);
-          lsb_vhold[lsb_points] = a;
-          lsb_ps[lsb_points]    = b;
-          lsb_points++;
+          got = $fscanf(file, " %d %f %f", k, a, c);
+          if (got != 3) $fatal(1, "tdc_model: an lsb line of %s lacks its band, vhold or LSB", path);
+          if (k < 0 || k >= BANDS) $fatal(1, "tdc_model: lsb line of band %0d in %s", k, path);
+          if (lsb_points[k] >= POINTS) $fatal(1, "tdc_model: more than %0d lsb points in band %0d", POINTS, k);
+          lsb_vhold[k][lsb_points[k]] = a;
+          lsb_ps[k][lsb_points[k]]    = c;
+          lsb_points[k]++;
+        end
+        "preset_v": begin
+          got = $fscanf(file, " %d %f", k, a);
+          if (got != 2) $fatal(1, "tdc_model: a preset_v line of %s lacks its band or level", path);
+          if (k < 0 || k >= BANDS) $fatal(1, "tdc_model: preset_v of band %0d in %s", k, path);
+          preset_v[k] = a;
         end
         "pump": begin
-          got = $fscanf(file, " %f %f %f", a, b, c);
+          got = $fscanf(file, " %f %f %f", a, d, c);
           if (pump_points >= POINTS) $fatal(1, "tdc_model: more than %0d pump points", POINTS);
           pump_vhold[pump_points] = a;
-          pump_up[pump_points]    = b;
+          pump_up[pump_points]    = d;
           pump_down[pump_points]  = c;
           pump_points++;
         end
@@ -169,7 +206,6 @@ module tdc_model (
         "cap":        got = $fscanf(file, " %f", cap);
         "supply":     got = $fscanf(file, " %f", supply);
         "leak":       got = $fscanf(file, " %f", leak);
-        "preset_v":   got = $fscanf(file, " %f", preset_v);
         "preset_tau": got = $fscanf(file, " %f", preset_tau);
         "count_frac": got = $fscanf(file, " %f", count_frac);
         "offset_cal": got = $fscanf(file, " %f", offset_cal);
@@ -183,10 +219,21 @@ module tdc_model (
       if (got < 1) $fatal(1, "tdc_model: entry %0s in %s lacks its values", name, path);
     end
     $fclose(file);
-    if (lsb_points < 1 || pump_points < 1) $fatal(1, "tdc_model: %s holds no lsb or no pump point", path);
-    for (int i = 1; i < lsb_points; i++)
-      if (lsb_vhold[i] <= lsb_vhold[i-1]) $fatal(1, "tdc_model: lsb points of %s not in rising vhold", path);
+    if (lsb_points[0] < 1 || pump_points < 1) $fatal(1, "tdc_model: %s holds no band 0 lsb or no pump point", path);
+    for (b = 0; b < BANDS; b++)
+      for (int i = 1; i < lsb_points[b]; i++)
+        if (lsb_vhold[b][i] <= lsb_vhold[b][i-1])
+          $fatal(1, "tdc_model: band %0d lsb points of %s not in rising vhold", b, path);
   endtask
+
+  // A band that the parameters leave out cannot be simulated.
+  function automatic int band_used(input string what);
+    int b;
+    b = band_of(band);
+    if (b < 0) $fatal(1, "tdc_model: band lines %b at the %0s", band, what);
+    if (lsb_points[b] < 1) $fatal(1, "tdc_model: no lsb points for band %0d, needed at the %0s", b, what);
+    return b;
+  endfunction
 
   initial begin
     ideal();
@@ -204,17 +251,19 @@ module tdc_model (
   endtask
 
   // PRESET
-  // vhold follows the preset's response from 0 V, taken up where it meets the level it starts from;
-  // above that response's end, or with no response loaded, it settles as preset_v + (v0 - preset_v)
-  // exp(-t / preset_tau).
+  // In band 0 vhold follows the preset's response from 0 V, taken up where it meets the level it starts
+  // from; above that response's end, with no response loaded, or in another band, it settles as
+  // preset_v + (v0 - preset_v) exp(-t / preset_tau).
   logic presetting;
+  bit   preset_on;
   assign presetting = aen && pre && iso;
 
-  function automatic real preset_from(input real v0, input real t_on);
+  function automatic real preset_from(input int b, input real v0, input real t_on);
     real t_start, t;
     int  k;
-    if (curve_points < 2 || v0 >= curve[curve_points-1])
-      return preset_v + (v0 - preset_v) * $exp(-t_on / preset_tau);
+    if (preset_v[b] < 0.0) $fatal(1, "tdc_model: no preset_v for band %0d", b);
+    if (b != 0 || curve_points < 2 || v0 >= curve[curve_points-1])
+      return preset_v[b] + (v0 - preset_v[b]) * $exp(-t_on / preset_tau);
     t_start = 0.0;
     for (k = 1; k < curve_points && curve[k] <= v0; k++) t_start = k;
     if (k < curve_points && curve[k] > curve[k-1] && v0 > curve[k-1])
@@ -225,15 +274,29 @@ module tdc_model (
     return curve[k] + (curve[k+1] - curve[k]) * (t - k);
   endfunction
 
-  initial forever begin
-    @(posedge presetting);
-    settle();
+  // Only a preset that was fully on counts, so unknown controls at power-up leave vhold alone. Its band
+  // is read 1 ps after the start, once the band lines that switched on the same edge have settled.
+  int preset_band;
+
+  initial begin
+    preset_on = 1'b0;
+    forever begin
+      @(posedge presetting);
+      if (presetting === 1'b1) begin
+        settle();
+        preset_on = 1'b1;
+        #0.001 preset_band = band_used("start of a preset");
+      end
+    end
   end
 
   initial forever begin : preset
     @(negedge presetting);
-    vhold      = preset_from(vhold, $realtime - vhold_time);
-    vhold_time = $realtime;
+    if (preset_on) begin
+      vhold      = preset_from(preset_band, vhold, $realtime - vhold_time);
+      vhold_time = $realtime;
+      preset_on  = 1'b0;
+    end
   end
 
   // CHARGE PUMP
@@ -315,7 +378,8 @@ module tdc_model (
     real phase;
     @(negedge rst);
     settle();
-    period     = 8.0 * lsb_at(vhold) * 1e-3;
+    // Without aen the release comes only from unknown controls at power-up, and the ring stays parked.
+    period     = 8.0 * lsb_at(aen === 1'b1 ? band_used("ring's release") : 0, vhold) * 1e-3;
     offset_now = mode ? offset_cal : offset_ext;
     t_release  = $realtime;
     running    = 1'b1;

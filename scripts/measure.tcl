@@ -286,6 +286,22 @@ proc measure::first_rise {table name} {
     return [lindex $edges 0]
 }
 
+# Release of the first calibration window of eight reference cycles. The two-cycle windows of the
+# band choice before it end within 20 ns.
+proc measure::first_search {table} {
+    variable vdd
+    set times [column $table time]
+    set values [column $table cstart]
+    set falls [crossings $times $values [expr {$vdd / 2}] fall]
+    foreach rise [crossings $times $values [expr {$vdd / 2}] rise] {
+        set fall [lindex [within $falls $rise Inf] 0]
+        if {$fall eq "" || $fall - $rise > 40e-9} {
+            return $rise
+        }
+    }
+    error "cstart never stays high for a search window"
+}
+
 # DECK FIGURES
 
 proc measure::tdc {path} {
@@ -301,7 +317,7 @@ proc measure::tdc {path} {
     }
     lassign [longest $conversions] rise edge
     set lsb [expr {[period $table p0 [expr {$rise + 2e-9}] [expr {$edge - 0.5e-9}]] / 8}]
-    set calibrating [first_rise $table cstart]
+    set calibrating [first_search $table]
     set preset [expr {[period $table p0 [expr {$calibrating + 2e-9}] [expr {$calibrating + 40e-9}]] / 8}]
     set errors [errors $conversions $lsb]
     set lines {}
@@ -319,8 +335,8 @@ proc measure::tdc {path} {
     lappend lines [format "gain = %.5f" $gain]
 
     # preset and search on vhold
-    # The first measurement starts one cycle after the preset ends. The change over the two cycles
-    # before it shows what is left of the preset's settling.
+    # The first search window starts as the preset in the chosen band ends. The change over the two
+    # cycles before it shows what is left of the preset's settling.
     set times [column $table time]
     set hold [column $table vhold]
     set presetEnd [at $times $hold $calibrating]

@@ -68,12 +68,14 @@ proc model::preset_run {} {
 
 # PARAMETER FILE
 # The lsb points are those of the sweep; the pump is taken at the locked level of the hold leakage.
+# The decks run the ring in the strongest band alone, so only band 0 is written, and the model stops
+# with an error where the logic picks another band.
 proc model::write_parameters {path points phases pump preset} {
     lassign $pump cap rows
     set stream [open $path w]
     foreach point $points {
         lassign $point vhold lsb
-        puts $stream [format "lsb %.5f %.4f" $vhold [expr {$lsb * 1e12}]]
+        puts $stream [format "lsb 0 %.5f %.4f" $vhold [expr {$lsb * 1e12}]]
     }
     set ratios {}
     set leaks {}
@@ -94,7 +96,7 @@ proc model::write_parameters {path points phases pump preset} {
         }
     }
     puts $stream [format "leak %.5e" [lindex $leak 1]]
-    puts $stream [format "preset_v %.5f" [dict get $preset level]]
+    puts $stream [format "preset_v 0 %.5f" [dict get $preset level]]
     puts $stream [format "preset_tau %.4f" [expr {[dict get $preset tau] * 1e9}]]
     foreach volts [dict get $preset curve] {
         puts $stream [format "curve %.5f" $volts]
@@ -193,10 +195,10 @@ proc model::linearity {} {
     set stream [open $parameters w]
     foreach point $points {
         lassign $point vhold lsb
-        puts $stream [format "lsb %.5f %.4f" $vhold [expr {$lsb * 1e12}]]
+        puts $stream [format "lsb 0 %.5f %.4f" $vhold [expr {$lsb * 1e12}]]
     }
     puts $stream "pump 0.6 16e-6 16e-6"
-    puts $stream [format "preset_v %.5f" [dict get $phases vhold]]
+    puts $stream [format "preset_v 0 %.5f" [dict get $phases vhold]]
     foreach k {0 1 2 3 4 5 6 7} rise [dict get $phases rise] fall [dict get $phases fall] {
         puts $stream [format "tap %d %.6f %.6f" $k $rise $fall]
     }

@@ -111,19 +111,22 @@ proc plots::histogram {path} {
     return [measure::profile [measure::histogram [need $path]]]
 }
 
-# The model's LSB against vhold, from the "lsb VHOLD_V LSB_PS" lines of its parameters.
-proc plots::lsb_points {path} {
+# The model's LSB against vhold in one band, from the "lsb BAND VHOLD_V LSB_PS" lines of its parameters.
+proc plots::lsb_points {path {band 0}} {
     set points {}
     foreach line [split [read_text $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] ne "lsb"} {
             continue
         }
-        lassign $words - vhold lsb
-        if {[llength $words] != 3 || ![string is double -strict $vhold] || ![string is double -strict $lsb]} {
-            error "$path: '$line' is not an lsb line of vhold and LSB"
+        lassign $words - index vhold lsb
+        if {[llength $words] != 4 || ![string is integer -strict $index] || ![string is double -strict $vhold]
+                || ![string is double -strict $lsb]} {
+            error "$path: '$line' is not an lsb line of band, vhold and LSB"
         }
-        lappend points [list $vhold $lsb]
+        if {$index == $band} {
+            lappend points [list $vhold $lsb]
+        }
     }
     if {[llength $points] < 2} {
         error "$path: [llength $points] lsb lines, too few for a curve"

@@ -13,7 +13,7 @@
 .model sense adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=5p fall_delay=5p
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
 actrl [~d_ref ~d_en ~d_cal ~d_rst ~d_done ~d_ck0 ~d_q4 ~d_q3 ~d_q2 ~d_q1 ~d_q0 ~d_l7 ~d_l6 ~d_l5 ~d_l4 ~d_l3 ~d_l2 ~d_l1 ~d_l0]
-+ [d_aen d_pre d_iso d_cpen d_up d_dn d_half d_mode d_cstart d_cstop d_ready d_ovf d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] ctrl
++ [d_aen d_pre d_iso d_cpen d_up d_dn d_half d_mode d_cstart d_cstop d_ready d_band1 d_band0 d_ovf d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] ctrl
 
 * The reference enters through an enable-gated stage, so it toggles nothing in power-down, and stops once
 * ready is up: the locked logic changes state only on done or en, and a running ref_clk would cost about
@@ -47,8 +47,8 @@ asense [refg_n en_s cal_s rst_s done_s ck0_s q4_s q3_s q2_s q1_s q0_s l7_s l6_s 
 + [d_ref d_en d_cal d_rst d_done d_ck0 d_q4 d_q3 d_q2 d_q1 d_q0 d_l7 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1 d_l0] sense
 
 * logic to analog
-adrive [~d_aen ~d_pre ~d_iso ~d_cpen ~d_up ~d_dn ~d_half ~d_mode ~d_cstart ~d_cstop]
-+ [aen_l pre_l iso_l cpen_l up_l dn_l half_l mode_l cstart_l cstop_l] drive
+adrive [~d_aen ~d_pre ~d_iso ~d_cpen ~d_up ~d_dn ~d_half ~d_mode ~d_cstart ~d_cstop ~d_band1 ~d_band0]
++ [aen_l pre_l iso_l cpen_l up_l dn_l half_l mode_l cstart_l cstop_l band1_l band0_l] drive
 xden aen aen_l VDD VSS sg13g2_inv_1
 xdenb aenb aen VDD VSS sg13g2_inv_1
 xdpre pre pre_l VDD VSS sg13g2_inv_1
@@ -60,6 +60,8 @@ xdhalf half half_l VDD VSS sg13g2_inv_1
 xdmode mode mode_l VDD VSS sg13g2_inv_1
 xdcstart cstart cstart_l VDD VSS sg13g2_inv_1
 xdcstop cstop cstop_l VDD VSS sg13g2_inv_1
+xdband1 band1 band1_l VDD VSS sg13g2_inv_1
+xdband0 band0 band0_l VDD VSS sg13g2_inv_1
 
 * outputs of the logic
 aout [d_ready d_ovf d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [ready ovf code7 code6 code5 code4 code3 code2 code1 code0] drive

@@ -198,11 +198,14 @@ test longest-order {the longest conversion is found in either order} -body {
 
 # DECK FIGURES
 
-proc tdc_table {period code10 code18} {
+proc tdc_table {period code10 code18 {band {}}} {
     set ringEdges [concat [ring 880e-12 30e-9 70e-9] [ring 800e-12 82e-9 92e-9] [ring $period 98e-9 116e-9]]
+    if {$band ne ""} {
+        set ringEdges [concat [ring 600e-12 7e-9 19e-9] $ringEdges]
+    }
     table [scratch tdc.txt] 125e-9 10e-12 [dict create \
         en [list {5e-9} 0] \
-        cstart [list {25e-9 75e-9} 0] \
+        cstart [list [concat $band {25e-9 75e-9}] 0] \
         ready [list {80e-9} 0] \
         start [list {82e-9 94e-9 98e-9 120e-9} 0] \
         stop [list {92e-9 94e-9 116e-9 120e-9} 0] \
@@ -215,6 +218,17 @@ test tdc-figures {lock time, LSB, preset LSB and errors of a known table} -body 
     set text [measure::tdc [tdc_table 800e-12 100 180]]
     lrange [split $text \n] end-9 end-5
 } -result {{lsb_ps = 100.0000} {lsb_preset_ps = 110.0000} {lock_ns = 75.000} {err_10ns_codes = 0.0000} {err_max_codes = 0.0000}}
+
+test tdc-band-window {a band window ahead of the search leaves the preset LSB to the search window} -body {
+    set text [measure::tdc [tdc_table 800e-12 100 180 {7e-9 19e-9}]]
+    lrange [split $text \n] end-8 end-8
+} -result {{lsb_preset_ps = 110.0000}}
+
+test first-search-none {a run with band windows alone has no search window} -body {
+    set path [scratch search.txt]
+    table $path 60e-9 10e-12 [dict create cstart [list {7e-9 19e-9 30e-9 42e-9} 0]]
+    measure::first_search [measure::load $path]
+} -returnCodes error -result {cstart never stays high for a search window}
 
 test tdc-ten-low {a 10 ns conversion one code low reads -1} -body {
     set text [measure::tdc [tdc_table 800e-12 99 180]]

@@ -60,16 +60,24 @@ test histogram-missing {a missing histogram fails} -body {
 
 # MODEL PARAMETERS
 
-test lsb-points {lsb lines come back in rising vhold, other lines are passed over} -body {
-    plots::lsb_points [scratch parameters.txt "lsb 0.60000 104.5000\npump 0.600 1.6e-05 1.6e-05\nlsb 0.12000 88.0000\ncap 1.0e-11\n"]
+test lsb-points {lsb lines of band 0 come back in rising vhold, other lines are passed over} -body {
+    plots::lsb_points [scratch parameters.txt "lsb 0 0.60000 104.5000\npump 0.600 1.6e-05 1.6e-05\nlsb 1 0.3 99\nlsb 0 0.12000 88.0000\ncap 1.0e-11\n"]
 } -result {{0.12000 88.0000} {0.60000 104.5000}}
 
+test lsb-band {the lsb lines of another band} -body {
+    plots::lsb_points [scratch parameters.txt "lsb 0 0.1 90\nlsb 2 0.5 120\nlsb 2 0.2 95\n"] 2
+} -result {{0.2 95} {0.5 120}}
+
 test lsb-garbled {an lsb line without a number fails} -body {
-    plots::lsb_points [scratch parameters.txt "lsb 0.1 90\nlsb 0.6 fast\n"]
-} -returnCodes error -match glob -result {*'lsb 0.6 fast' is not an lsb line*}
+    plots::lsb_points [scratch parameters.txt "lsb 0 0.1 90\nlsb 0 0.6 fast\n"]
+} -returnCodes error -match glob -result {*'lsb 0 0.6 fast' is not an lsb line*}
+
+test lsb-no-band {an lsb line without its band fails} -body {
+    plots::lsb_points [scratch parameters.txt "lsb 0 0.1 90\nlsb 0.6 104\n"]
+} -returnCodes error -match glob -result {*'lsb 0.6 104' is not an lsb line*}
 
 test lsb-one-point {a single lsb line is no curve} -body {
-    plots::lsb_points [scratch parameters.txt "lsb 0.1 90\ncap 1e-11\n"]
+    plots::lsb_points [scratch parameters.txt "lsb 0 0.1 90\nlsb 1 0.2 95\ncap 1e-11\n"]
 } -returnCodes error -match glob -result {*1 lsb lines, too few*}
 
 # RUN FOLDERS

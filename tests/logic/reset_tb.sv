@@ -4,7 +4,7 @@ module reset_tb;
 
   localparam real PERIOD     = 6.4;  // ns
   localparam int  LOCK_LIMIT = 400;  // reference cycles from en rising to ready
-  localparam int  OUTPUTS    = 20;
+  localparam int  OUTPUTS    = 22;
 
   // DEVICE UNDER TEST AND MODEL
   logic        ref_clk, en, cal, start, stop;
@@ -12,17 +12,18 @@ module reset_tb;
   logic [4:0]  cnt;
   logic [7:0]  lat;
   logic        aen, pre, iso, cpen, up, dn, half, mode, cstart, cstop, ready, ovf;
+  logic [1:0]  band;
   logic [7:0]  code;
-  logic [19:0] outputs;
+  logic [21:0] outputs;
 
   tdc_ctrl dut (.*);
 
   tdc_model model (
-    .aen, .pre, .iso, .cpen, .up, .dn, .half, .mode, .cstart, .cstop, .start, .stop,
+    .aen, .pre, .iso, .cpen, .up, .dn, .half, .mode, .cstart, .cstop, .start, .stop, .band,
     .rst, .done, .ck0, .cnt, .lat
   );
 
-  assign outputs = {aen, pre, iso, cpen, up, dn, half, mode, cstart, cstop, ready, ovf, code};
+  assign outputs = {aen, pre, iso, cpen, up, dn, half, mode, cstart, cstop, ready, band, ovf, code};
 
   initial begin
     ref_clk = 1'b0;
@@ -79,7 +80,7 @@ module reset_tb;
 
   initial begin
     en        = 1'bx;
-    cal       = 1'b1;
+    cal       = 1'b0;
     start     = 1'b0;
     stop      = 1'b0;
     intervals = '{0.42, 5.13, 17.77, 26.3};
@@ -98,7 +99,10 @@ module reset_tb;
     dut.timer     = 'x;
     dut.step      = 'x;
     dut.check     = 1'bx;
+    dut.choose    = 1'bx;
     dut.raise     = 1'bx;
+    dut.band_q    = 'x;
+    dut.band_out  = 'x;
     dut.aen_q     = 1'bx;
     dut.pre_q     = 1'bx;
     dut.iso_q     = 1'bx;
@@ -124,7 +128,8 @@ module reset_tb;
     watching = 1'b1;
     repeat (10) @(posedge ref_clk);
 
-    // COLD CALIBRATION
+    // RESUME FROM THE UNKNOWN BAND
+    // With cal low the logic finds no band that a calibration wrote, and runs a cold calibration.
     #1.3 en = 1'b1;
     cycles = 0;
     while (ready !== 1'b1 && cycles < LOCK_LIMIT) begin
