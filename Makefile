@@ -82,10 +82,18 @@ ring-mismatch: build
 	signoff sim $(CONFIG) ring --corner tt --samples 10 -j 4 --out build/signoff/ring_mismatch >build/ring_mismatch/ring.log 2>&1
 	grep -E '^ring tt' build/ring_mismatch/ring.log
 
-unit:
+# UNIT TESTS
+# Every test file runs even when one before it fails, so the log holds the counts of all three.
+# The finger test reads the built stage, bias, tap and Schmitt netlists.
+UNIT_TESTS := measure plots fingers
+
+unit: build/netlist/stage.spice build/netlist/bias.spice build/netlist/tap.spice build/netlist/schmitt.spice
 	@mkdir -p build/tests
-	tclsh tests/measure.test 2>&1 | tee build/tests/unit.log; test $${PIPESTATUS[0]} -eq 0
-	tclsh tests/plots.test 2>&1 | tee -a build/tests/unit.log; test $${PIPESTATUS[0]} -eq 0
+	@rm -f build/tests/unit.log
+	@status=0; for name in $(UNIT_TESTS); do \
+	  echo "tclsh tests/$$name.test"; \
+	  tclsh tests/$$name.test 2>&1 | tee -a build/tests/unit.log; test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	done; exit $$status
 
 signoff: build
 	@for config in signoff/*.toml; do \

@@ -7,7 +7,7 @@ tdc: cold calibration from power-up, free-running LSB and a set of conversions
 .include ../spice/top.spice
 
 .save v(start) v(stop) v(code) v(ready) v(ovf) v(en) v(xtdc.cstart) v(xtdc.p0) v(xtdc.vhold)
-.tran 50p 1190n 0 1n
+.tran 50p 1222n 0 1n
 
 .control
 run

@@ -224,6 +224,21 @@ proc measure::worst_near {errors target tolerance} {
     return $worst
 }
 
+# The signed error of largest size among the conversions of at most limit.
+proc measure::worst_below {errors limit} {
+    set worst ""
+    foreach pair $errors {
+        lassign $pair interval error
+        if {$interval <= $limit && ($worst eq "" || abs($error) > abs($worst))} {
+            set worst $error
+        }
+    }
+    if {$worst eq ""} {
+        error "no conversion of at most [expr {$limit * 1e9}] ns"
+    }
+    return $worst
+}
+
 proc measure::worst {errors} {
     set worst ""
     foreach pair $errors {
@@ -288,7 +303,12 @@ proc measure::first_rise {table name} {
 
 # DECK FIGURES
 
+namespace eval measure {
+    variable shortLimit 0.31e-9  ;# short conversions, up to three LSB of 100 ps
+}
+
 proc measure::tdc {path} {
+    variable shortLimit
     set table [load $path]
     set locked [first_rise $table ready]
     set lock [expr {$locked - [first_rise $table en]}]
@@ -314,6 +334,7 @@ proc measure::tdc {path} {
     lappend lines [format "lock_ns = %.3f" [expr {$lock * 1e9}]]
     lappend lines [format "err_10ns_codes = %.4f" [worst_near $errors 10e-9 2e-12]]
     lappend lines [format "err_max_codes = %.4f" [worst $errors]]
+    lappend lines [format "short_err_codes = %.4f" [worst_below $errors $shortLimit]]
     lassign [line_fit $conversions $lsb] offset gain
     lappend lines [format "offset_codes = %.4f" $offset]
     lappend lines [format "gain = %.5f" $gain]

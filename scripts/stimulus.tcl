@@ -12,12 +12,15 @@ set rearm 3e-9
 # edge at the tt lock point (code 63 to 64, between 6.335 and 6.35 ns), and
 # 6.17 and 6.20 ns stop the ring at position 6 at tt, where the sampled ck0
 # can lag the latched position by more than the encoder's corrections cover.
+# The last five are one to three LSB long, where the first positions after
+# release make up the whole code.
 set groups(tdc) {
     {1000e-9 {
         2.574 3.611 4.948 1.237
         6.336 6.339 6.342 6.345 6.348
         6.17 6.20
         10.0 10.0 {13.72 last} 0.35
+        0.10 0.15 0.20 0.25 0.30
     }}
 }
 set groups(hold) {{1000e-9 {12.0}} {21300e-9 {12.0}}}

@@ -188,6 +188,15 @@ test worst-near-order {the worst signed error near 10 ns is found in either orde
          [measure::worst_near {{3e-9 2.0} {10e-9 -0.6} {10e-9 0.3}} 10e-9 2e-12]
 } -result {-0.6 -0.6}
 
+test worst-below-order {the worst signed short error is found in either order, and a long one is left out} -body {
+    list [measure::worst_below {{0.1e-9 0.4} {0.2e-9 -1.19} {10e-9 2.0}} 0.31e-9] \
+         [measure::worst_below {{10e-9 2.0} {0.2e-9 -1.19} {0.1e-9 0.4}} 0.31e-9]
+} -result {-1.19 -1.19}
+
+test worst-below-missing {no short conversion fails} -body {
+    measure::worst_below {{0.35e-9 0.2} {10e-9 0.1}} 0.31e-9
+} -returnCodes error -match glob -result {no conversion of at most 0.31 ns}
+
 test worst-near-missing {no conversion near 10 ns fails} -body {
     measure::worst_near {{3e-9 0.2}} 10e-9 2e-12
 } -returnCodes error -match glob -result {no conversion of 10*}
@@ -198,47 +207,67 @@ test longest-order {the longest conversion is found in either order} -body {
 
 # DECK FIGURES
 
-proc tdc_table {period code10 code18} {
+# Conversions of 10 ns, 18 ns and a short one (0.2 ns by default) after ready.
+proc tdc_table {period code10 code18 {codeShort 2} {short 0.2}} {
     set ringEdges [concat [ring 880e-12 30e-9 70e-9] [ring 800e-12 82e-9 92e-9] [ring $period 98e-9 116e-9]]
-    table [scratch tdc.txt] 125e-9 10e-12 [dict create \
+    set stopShort [expr {124e-9 + $short * 1e-9}]
+    table [scratch tdc.txt] 130e-9 10e-12 [dict create \
         en [list {5e-9} 0] \
         cstart [list {25e-9 75e-9} 0] \
         ready [list {80e-9} 0] \
-        start [list {82e-9 94e-9 98e-9 120e-9} 0] \
-        stop [list {92e-9 94e-9 116e-9 120e-9} 0] \
-        code [list script [format {expr {$t < 93e-9 ? 0 : ($t < 117e-9 ? %d : %d)}} $code10 $code18]] \
+        start [list {82e-9 94e-9 98e-9 120e-9 124e-9 127e-9} 0] \
+        stop [list [list 92e-9 94e-9 116e-9 120e-9 $stopShort 127e-9] 0] \
+        code [list script [format {expr {$t < 93e-9 ? 0 : ($t < 117e-9 ? %d : ($t < 125e-9 ? %d : %d))}} $code10 $code18 $codeShort]] \
         vhold [list script {expr {$t < 15e-9 ? 0.2 + 0.5 * $t / 15e-9 : ($t < 78e-9 ? 0.7 : 0.75)}}] \
         p0 [list $ringEdges 0]]
 }
 
+# The lines of the named figures in a measurement's text.
+proc figures {text names} {
+    set found {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
+            error "no figure $name in the text"
+        }
+        lappend found "$name = $value"
+    }
+    return $found
+}
+
 test tdc-figures {lock time, LSB, preset LSB and errors of a known table} -body {
-    set text [measure::tdc [tdc_table 800e-12 100 180]]
-    lrange [split $text \n] end-9 end-5
-} -result {{lsb_ps = 100.0000} {lsb_preset_ps = 110.0000} {lock_ns = 75.000} {err_10ns_codes = 0.0000} {err_max_codes = 0.0000}}
+    figures [measure::tdc [tdc_table 800e-12 100 180]] {lsb_ps lsb_preset_ps lock_ns err_10ns_codes err_max_codes short_err_codes}
+} -result {{lsb_ps = 100.0000} {lsb_preset_ps = 110.0000} {lock_ns = 75.000} {err_10ns_codes = 0.0000} {err_max_codes = 0.0000} {short_err_codes = 0.0000}}
 
 test tdc-ten-low {a 10 ns conversion one code low reads -1} -body {
-    set text [measure::tdc [tdc_table 800e-12 99 180]]
-    lrange [split $text \n] end-6 end-5
+    figures [measure::tdc [tdc_table 800e-12 99 180]] {err_10ns_codes err_max_codes}
 } -result {{err_10ns_codes = -1.0000} {err_max_codes = 1.0000}}
 
 test tdc-long-high {an 18 ns conversion one code high is an error of one code} -body {
-    set text [measure::tdc [tdc_table 800e-12 100 181]]
-    lrange [split $text \n] end-6 end-5
-} -result {{err_10ns_codes = 0.0000} {err_max_codes = 1.0000}}
+    figures [measure::tdc [tdc_table 800e-12 100 181]] {err_10ns_codes err_max_codes short_err_codes}
+} -result {{err_10ns_codes = 0.0000} {err_max_codes = 1.0000} {short_err_codes = 0.0000}}
 
 test tdc-lsb-scale {a ring of 1600 ps is an LSB of 200 ps, so 180 codes of 18 ns are 90 high} -body {
-    set text [measure::tdc [tdc_table 1600e-12 50 180]]
-    list [lindex [split $text \n] end-9] [lindex [split $text \n] end-5]
-} -result {{lsb_ps = 200.0000} {err_max_codes = 90.0000}}
+    figures [measure::tdc [tdc_table 1600e-12 50 180 1]] {lsb_ps err_max_codes short_err_codes}
+} -result {{lsb_ps = 200.0000} {err_max_codes = 90.0000} {short_err_codes = 0.0000}}
 
-test tdc-line {the offset and gain of the line through the conversions} -body {
-    set text [measure::tdc [tdc_table 800e-12 100 181]]
-    lrange [split $text \n] end-4 end-3
-} -result {{offset_codes = -1.2500} {gain = 1.01250}}
+test tdc-short-high {a 0.2 ns conversion read as 3 codes is one code high, and counts in the worst error} -body {
+    figures [measure::tdc [tdc_table 800e-12 100 180 3]] {err_10ns_codes err_max_codes short_err_codes}
+} -result {{err_10ns_codes = 0.0000} {err_max_codes = 1.0000} {short_err_codes = 1.0000}}
+
+test tdc-short-low {a 0.15 ns conversion read as 0 codes keeps its sign} -body {
+    figures [measure::tdc [tdc_table 800e-12 100 180 0 0.15]] {err_max_codes short_err_codes}
+} -result {{err_max_codes = 1.5000} {short_err_codes = -1.5000}}
+
+test tdc-short-missing {a set without a conversion of three LSB or less fails} -body {
+    measure::tdc [tdc_table 800e-12 100 180 4 0.4]
+} -returnCodes error -match glob -result {no conversion of at most 0.31 ns}
+
+test tdc-line {the offset and gain of the line through 100, 181 and 2 codes at 10, 18 and 0.2 ns} -body {
+    figures [measure::tdc [tdc_table 800e-12 100 181]] {offset_codes gain}
+} -result {{offset_codes = -0.1752} {gain = 1.00541}}
 
 test tdc-preset {vhold at the end of the preset (cstart 10 ps after its edge), its last change and vhold at lock} -body {
-    set text [measure::tdc [tdc_table 800e-12 100 180]]
-    lrange [split $text \n] end-2 end
+    figures [measure::tdc [tdc_table 800e-12 100 180]] {vhold_preset_mv preset_settle_mv vhold_lock_mv}
 } -result {{vhold_preset_mv = 700.00} {preset_settle_mv = 93.00} {vhold_lock_mv = 750.00}}
 
 # Conversions as {rise edge code} with intervals in LSB of 100 ps.

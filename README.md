@@ -86,8 +86,8 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 | rtl/ | tdc_ctrl.sv, its single-vector wrapper for d_cosim, and tdc_model.sv, the real-number model of gate, ring, counter, latches, pump and hold |
 | benches/ | ngspice decks: tdc, hold, power, leak, stage, startup, cpbuf, latch, ring, jitter, and the block decks of the model (phases, pump, preset, calibrate); model.sv, the calibration and code-density bench of the model |
 | flow/ | configuration and constraints of the logic for the stock OpenROAD flow |
-| scripts/ | Tcl measurements of the decks' waveforms, the model and linearity benches, the power bench, the logic bench runner, the flow script and its netlist converter, the datasheet plots, the generator of the start/stop stimulus, and the generator of the stage schematic |
-| tests/ | tcltest cases of the measurements and plots, the logic testbench and reset test around the model, the planted faults |
+| scripts/ | Tcl measurements of the decks' waveforms, the finger and mirror check of the netlists, the model and linearity benches, the power bench, the logic bench runner, the flow script and its netlist converter, the datasheet plots, the generator of the start/stop stimulus, and the generator of the stage schematic |
+| tests/ | tcltest cases of the measurements and plots, the finger and mirror test over the built ring core and bias, the logic testbench and reset test around the model, the planted faults |
 | signoff/ | the sign-off configurations of the converter and of the drawn ring core, the locked limits, the pending list, and in crossings/ the configuration of the block crossings |
 | doc/ | datasheet, design review table, design failures, block crossings, runs outside CI and the ring core layout |
 
@@ -98,7 +98,7 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts under FLOW_HOME, tclsh with tcltest, and the IHP SG13G2 kit under PDK_ROOT. The datasheet's plots need gnuplot, which CI does not use.
 
 - `make` netlists the schematics, draws the ring core in Magic, builds the logic for d_cosim, takes the logic through the stock flow and converts its routed netlist to kit cells, and runs the tdc deck at the typical corner. `make picture` redraws doc/core.png, and `make plots RUN=build/signoff/tdc/spec` redraws the datasheet's plots from a run.
-- `make test` runs the Tcl measurement tests, the logic testbench and reset test, `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command of CI (.ci/run).
+- `make test` runs the Tcl measurement tests, the finger and mirror test, the logic testbench and reset test, `signoff run` on each configuration in signoff/, and prints signoff/pending. This is the test command of CI (.ci/run).
 - `make -j2 pump-mismatch` converts at tt with the pump's up or down current 10 % strong, and `make ring-mismatch` runs the ring deck at tt over ten mismatch samples; both stay outside CI and their figures are recorded in the note on runs outside CI.
 - `make -j 2 crossings` runs the stage, startup, cpbuf, ring and hold benches once at each of the five block crossings, outside CI, with the configuration in signoff/crossings/. Its figures are recorded in the Block crossings note under doc/.
 
