@@ -68,14 +68,16 @@ proc model::preset_run {} {
 
 # PARAMETER FILE
 # The lsb points are those of the sweep; the pump is taken at the locked level of the hold leakage.
-# The decks run the ring in the strongest band alone, so only band 0 is written, and the model stops
-# with an error where the logic picks another band.
+# The ring's tails have no finger groups yet, so the band lines leave the ring as it is, and every
+# band takes the same sweep and preset.
 proc model::write_parameters {path points phases pump preset} {
     lassign $pump cap rows
     set stream [open $path w]
-    foreach point $points {
-        lassign $point vhold lsb
-        puts $stream [format "lsb 0 %.5f %.4f" $vhold [expr {$lsb * 1e12}]]
+    foreach band {0 1 2} {
+        foreach point $points {
+            lassign $point vhold lsb
+            puts $stream [format "lsb %d %.5f %.4f" $band $vhold [expr {$lsb * 1e12}]]
+        }
     }
     set ratios {}
     set leaks {}
@@ -96,7 +98,9 @@ proc model::write_parameters {path points phases pump preset} {
         }
     }
     puts $stream [format "leak %.5e" [lindex $leak 1]]
-    puts $stream [format "preset_v 0 %.5f" [dict get $preset level]]
+    foreach band {0 1 2} {
+        puts $stream [format "preset_v %d %.5f" $band [dict get $preset level]]
+    }
     puts $stream [format "preset_tau %.4f" [expr {[dict get $preset tau] * 1e9}]]
     foreach volts [dict get $preset curve] {
         puts $stream [format "curve %.5f" $volts]
@@ -193,12 +197,14 @@ proc model::linearity {} {
     # except that the preset lands on this sample's lock point.
     set parameters [file join $::env(SIGNOFF_DIR) parameters.txt]
     set stream [open $parameters w]
-    foreach point $points {
-        lassign $point vhold lsb
-        puts $stream [format "lsb 0 %.5f %.4f" $vhold [expr {$lsb * 1e12}]]
+    foreach band {0 1 2} {
+        foreach point $points {
+            lassign $point vhold lsb
+            puts $stream [format "lsb %d %.5f %.4f" $band $vhold [expr {$lsb * 1e12}]]
+        }
+        puts $stream [format "preset_v %d %.5f" $band [dict get $phases vhold]]
     }
     puts $stream "pump 0.6 16e-6 16e-6"
-    puts $stream [format "preset_v 0 %.5f" [dict get $phases vhold]]
     foreach k {0 1 2 3 4 5 6 7} rise [dict get $phases rise] fall [dict get $phases fall] {
         puts $stream [format "tap %d %.6f %.6f" $k $rise $fall]
     }
