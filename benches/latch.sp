@@ -1,4 +1,4 @@
-latch: resolution time of the phase latch from 0.2 VDD to 0.8 VDD common mode
+latch: resolution time of the phase latch from 0.2 VDD to 0.8 VDD common mode, and its current once decided
 
 .include ../build/netlist/latch.spice
 .include sg13g2_stdcell.spice
@@ -30,13 +30,16 @@ vsign sign 0 pwl(0 1 2.7n 1 2.75n -1 5.7n -1 5.75n 1 8.7n 1 8.75n -1)
 * PHASE PAIRS
 * Each pair of nodes feeds two latches with d and db swapped, as phases k and k+4 do in the ring.
 * rsource is about the large-signal resistance of a tap output at ss_cold (62 uA at 0.54 V).
+* Each latch has its own supply source, so its current can be told from the clock and load cells.
 .subckt pair sign p n qa qb clk VDD VSS cm=0.5
 bp ps VSS v={cm*vdd} + v(sign)*{diff/2}
 bn ns VSS v={cm*vdd} - v(sign)*{diff/2}
 rp ps p {rsource}
 rn ns n {rsource}
-xa p n clk qa VDD VSS latch
-xb n p clk qb VDD VSS latch
+va VDD vdda 0
+vb VDD vddb 0
+xa p n clk qa vdda VSS latch
+xb n p clk qb vddb VSS latch
 xla qab qa VDD VSS sg13g2_inv_1
 xlb qbb qb VDD VSS sg13g2_inv_1
 .ends pair
@@ -55,6 +58,7 @@ xcin cinsrc cinbsrc 0 cinq vdd 0 latch
 
 .csparam supply={vdd}
 .save v(clk) v(q20a) v(q20b) v(q35a) v(q35b) v(q50a) v(q50b) v(q80a) v(q80b) i(vcin)
+.save i(v.xp20.va) i(v.xp20.vb) i(v.xp35.va) i(v.xp35.vb) i(v.xp50.va) i(v.xp50.vb) i(v.xp80.va) i(v.xp80.vb)
 
 .control
 set num_threads=1
@@ -116,6 +120,26 @@ while edge le 4
   let edge = edge + 1
 end
 
+* EVALUATE CURRENT
+* Supply current of each latch from 1 ns after clk rises until clk starts to fall, when every case
+* has decided. The largest average over the eight latches and clk edges 2 to 4 is given.
+let high = 0.95 * supply
+let evaluate = 0
+let edge = 2
+while edge le 4
+  meas tran clk_rise when v(clk)=$&half rise=$&edge > /dev/null
+  meas tran clk_fall when v(clk)=$&high fall=$&edge > /dev/null
+  let from = clk_rise + 1e-9
+  foreach source v.xp20.va v.xp20.vb v.xp35.va v.xp35.vb v.xp50.va v.xp50.vb v.xp80.va v.xp80.vb
+    meas tran current avg i($source) from=$&from to=$&clk_fall > /dev/null
+    if current gt evaluate
+      let evaluate = current
+    end
+  end
+  let edge = edge + 1
+end
+let evaluate_ua = evaluate * 1e6
+
 * INPUT CAPACITANCE
 meas tran charge integ i(vcin) from=13.9n to=15.4n > /dev/null
 let cin_ff = -charge / supply * 1e15
@@ -130,6 +154,7 @@ else
   echo "slowest_ns is not given while a case is unresolved"
 end
 print cin_ff
+print evaluate_ua
 .endc
 
 .end
