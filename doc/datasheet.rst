@@ -279,4 +279,4 @@ The hold bench gives no drift figure at ff_hot, because the ring cannot be slowe
 Open limits
 -----------
 
-Every unmet row and every part not yet built stands in the pending list of the sign-off configuration (signoff/pending), with its best figure and reason. The main ones are the ring's range at ss_cold and ff_hot, which holds back the LSB, interval, conversion error and hold rows there, the start-up at ss_cold, the phase latch's decision time at ss_cold, and the drawn core, on which the specification takes the LSB.
+Every unmet row and every part not yet built stands in the pending list of the sign-off configuration (signoff/pending), with its best figure and reason. The main ones are the ring's range at ss_cold and ff_hot, which holds back the LSB, interval, conversion error and hold rows there, the start-up at ss_cold and the drawn core, on which the specification takes the LSB.

@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F5
      - The NMOS-input phase latch does not resolve inputs near 0.35 VDD at ss_cold.
      - blocks function at ss_cold
-     - Complementary input pairs steer into one core that is equalized while clk is low. Every case from 0.2 VDD to 0.8 VDD resolves at every corner, within 0.5 ns at tt and ff_hot but in 1.075 ns at mid-rail at ss_cold, which is open.
-     - latch deck (rows latch_resolution, latch_unresolved); pending (latch_low_common_mode)
+     - Complementary input pairs steer into two nodes precharged to VDD, which PMOS loads hold high while an NMOS cross-coupled pair regenerates. Every case from 0.2 VDD to 0.8 VDD resolves at every corner, within 0.423 ns at ss_cold.
+     - latch deck (rows latch_resolution, latch_unresolved)
    * - F6
      - Long runs took 22 to 38 minutes of CPU and CI 39 minutes on 8 cores.
      - misses the CI aim

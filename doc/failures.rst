@@ -24,11 +24,18 @@ Logic, latch and counter
 - An inverter preamplifier ahead of the StrongARM was pulled by up to 0.4 V by kickback and settled in about 1 ns at mid-rail, so it was removed.
 - The latch deck (`signoff sim signoff/tdc.toml latch --corner CORNER`) drives 20 mV of both signs at 0.2, 0.35, 0.5 and 0.8 VDD. On the NMOS StrongARM it left 10 of 24 cases unresolved at tt and 12 at ss_cold, all at 0.2 and 0.35 VDD, and 13 at ff_hot, most of them at 0.2 and 0.8 VDD, and it loads each phase node with 1.37 fF.
 - A double-tail latch with both input polarities, an NMOS and a PMOS first stage each reset to its own rail and feeding NMOS pull-downs of one StrongARM core (the NMOS stage through an inverter), resolved every case at ss_cold but took 1.39 ns at mid-rail there. Each first-stage node must swing about a threshold before the core sees it, and at 0.54 V the pairs carry only about 2 uA/um (NMOS) and 1.3 uA/um (PMOS). Pairs of twice the width reached 1.01 ns at 3.8 fF of input load. At 0.2 VDD at ff_hot the PMOS stage turned both pull-downs fully on within 100 ps, so the core decided on the state-dependent load of the SR latch rather than on the input, and 8 of 24 cases went the wrong way. Tails of 1 um length left 2 wrong there and slowed ss_cold to 1.73 ns. These figures come from scratch copies of the latch deck with hand-written netlists, run with the kit's corner libraries outside signoff and not kept.
-- The kept latch steers both pairs into one core whose nodes are equalized while clk is low. An equalizer of 0.3 um left 80 mV of the last decision on the core at ss_cold, and the next decision repeated it. Equalizing switches of 1 um clear it.
+- The second latch steers both pairs into one core whose nodes are equalized while clk is low. An equalizer of 0.3 um left 80 mV of the last decision on the core at ss_cold, and the next decision repeated it. Equalizing switches of 1 um clear it.
 - A set path from sn straight to q, one gate shorter than through qb, brought the latch in time for the ring deck's first read at tt, but it let the state of q kick back into sn. With the sn device next to q the first decision at 0.2 VDD at ss_cold went against the input, and with the clkb device next to q the latches with d below db went against their input at ff_hot (12 of 24 cases, latch deck). The path was removed and the set and reset gates were widened instead.
-- The kept latch resolves every case at every corner and holds q until the next clk, within 0.463 ns at tt and 0.300 ns at ff_hot. At ss_cold it needs 1.075 ns at mid-rail (0.70 to 0.97 ns elsewhere in the range), because both pairs and the core run near threshold there, which is open. Precharging the core to VDD instead of equalizing it gave 0.93 ns in a scratch run but lets the core's own mismatch decide, so it was not kept. Each phase node now carries 2.16 fF of latch input at tt (1.98 fF at ss_cold, 2.39 fF at ff_hot), against 1.37 fF before, and the ring deck at tt gives the same LSB (lock point 746.7 mV against 746.0 mV, 100.05 ps).
-- In the ring deck at tt the kept latch settles 231 to 305 ps after smp, so the deck's first read at smp + 0.3 ns finds undecided bits in 7 of 8 stops and counts 8 freeze misses (3 before, all of them ck0 toggles). At ss_cold it settles 390 to 504 ps after smp, and that read finds the bits of the previous conversion, which q holds until the new decision, so every stop reads one position low and then the right one (8 misses before and after). The logic captures the latches about 1.0 ns after smp at tt and 1.2 ns at ss_cold, so neither reaches the code, but the freeze figure of the ring deck now mixes the latch's decision time with the ring's movement. Reading the latches later in the ring deck, or a latch that settles within 0.3 ns on full-swing inputs, is open.
+- The equalized-core latch resolves every case at every corner and holds q until the next clk, within 0.463 ns at tt and 0.300 ns at ff_hot. At ss_cold it needs 1.075 ns at mid-rail (0.70 to 0.97 ns elsewhere in the range), because both pairs and the core run near threshold there. Precharging the core to VDD instead of equalizing it gave 0.93 ns in a scratch run but lets the core's own mismatch decide, so it was not kept. Each phase node now carries 2.16 fF of latch input at tt (1.98 fF at ss_cold, 2.39 fF at ff_hot), against 1.37 fF before, and the ring deck at tt gives the same LSB (lock point 746.7 mV against 746.0 mV, 100.05 ps).
+- In the ring deck at tt the equalized-core latch settles 231 to 305 ps after smp, so the deck's first read at smp + 0.3 ns finds undecided bits in 7 of 8 stops and counts 8 freeze misses (3 before, all of them ck0 toggles). At ss_cold it settles 390 to 504 ps after smp, and that read finds the bits of the previous conversion, which q holds until the new decision, so every stop reads one position low and then the right one (8 misses before and after). The logic captures the latches about 1.0 ns after smp at tt and 1.2 ns at ss_cold, so neither reaches the code, but the freeze figure of the ring deck now mixes the latch's decision time with the ring's movement. The ring deck now reads the latches 1.0 ns after smp.
 - With the redrawn latch the tdc deck at ss_cold (`signoff sim signoff/tdc.toml tdc --corner ss_cold`) locks at 114.54 ps in 881.24 ns as before, but the 10 ns interval reads +2.694 codes (+1.76 before) and is now the worst conversion (2.694 codes, 2.67 before). The line through the conversions has an offset of +2.21 codes and a gain of 1.003. The 10 ns conversion moved by about one code, and its cause is not yet found.
+- At ss_cold (1.08 V) both thresholds lie near VDD/2, so a CMOS cross-coupled pair that regenerates from mid-rail is slow whatever it is built from. An unloaded pair of 0.5 um NMOS and 1 um PMOS devices, started 1 mV apart, took 518 ps to move a node by 60 mV there, a time constant of about 0.1 ns, close to what the equalized core showed. The attempts below were run in scratch copies of the latch deck with hand-written netlists, through the kit's corner libraries, and are not kept.
+- A two-stage latch, whose pairs integrated on precharged nodes that steered a ratioed second stage armed on clkb, reached 0.547 ns at mid-rail at ss_cold but 1.10 ns at 0.8 VDD. The NMOS pair discharged both first-stage nodes within about 100 ps, before clkb armed the second stage, which then had to regenerate from mid-rail. Limiting the first stage's tail brought every case to 0.54 to 0.64 ns, still over the row.
+- A StrongARM as the second stage, fired on clk or two inverters later, stalled with its outputs near 0.7 V in 19 to 21 of 24 cases at ss_cold, because the first-stage nodes fell below its input threshold before it had decided.
+- An NMOS cross-coupled pair on the precharged nodes with nothing to hold them up let the common mode fall to about 0.65 V within 100 ps, where both sides sat near threshold again (1.07 ns at mid-rail at ss_cold).
+- The kept latch adds PMOS loads that hold both nodes near 0.75 V during evaluation at ss_cold, where the NMOS pair carries about 20 times its current per um at mid-rail and regenerates with a time constant of about 30 ps. Its first version drove q up through a PMOS gated by sn itself, one stage instead of three, and decided within 0.37 ns at ss_cold. That device's load on sn depended on the state of q, however. With 5 mV held for two clk edges, 16 of 32 cases at tt and at ss_cold followed the last state against the input, and in the latch deck the first decision after the operating point went the wrong way (1 case unresolved at ss_cold). Devices of 0.15 um to 0.3 um still left 1 to 3 cases wrong on 5 mV. q is now set and reset only through the inverters a and b, and the latch then decides 5 mV correctly in every case at every corner.
+- Cutting the pairs through their shared tails still left 22 uA per latch at 0.8 VDD at ss_cold once decided, because the high node fed the low one through both input devices of a pair. Each input now reaches the core through its own cascode, which the decision turns off. The latch deck then gives 0.12 uA from 1 ns after clk until clk falls at ss_cold (0.095 uA at tt, 0.150 uA at ff_hot), against 35.3, 75.7 and 124.8 uA with the equalized core.
+- The kept latch decides within 0.423 ns at ss_cold, 0.290 ns at tt and 0.233 ns at ff_hot (latch deck, `signoff sim signoff/tdc.toml latch --corner CORNER`), with 2.11, 2.21 and 2.29 fF of input load on each phase node against 1.98, 2.16 and 2.39 fF before. Its regeneration starts at clk with no delay for the inputs, so in silicon the core's own mismatch and the kickback of a faster partner on the same phases can decide a close case. With 10 kOhm sources the deck shows a decided latch pulling its inputs about 20 mV the other way within 0.2 ns. An offset of tens of millivolts moves the decision by about a picosecond of ring time, which the LSB does not see. The ring deck at tt (`signoff sim signoff/tdc.toml ring --corner tt`) locks at vhold 739.46 mV with 100.02 ps and counts 2 freeze misses in 8 stops, as before.
 - The half-cycle pump pulse written as up_q AND ref glitched at the rising edge that closes the slot, because up_q falls after ref rises. A flop on the falling edge of ref now blocks the pulse once its high phase is over, and the logic testbench counts pulses.
 - The port named ref does not compile, because ref is a SystemVerilog keyword. The logic port is ref_clk.
 
@@ -145,7 +152,7 @@ Latch current in power-down
 ---------------------------
 
 - The first `.ci/run` with the redrawn latch read 813.6 uA of power-down current at tt (power deck, limit 200 nA), against 78.3 nA just before the latch was merged (`signoff sim signoff/tdc.toml power --corner tt`). smp followed runb, which is high in power-down, so all eight latches sat in evaluation with their inputs parked at VDD, and each input pair's tail drew about 100 uA through the side of the core that had gone high. The latch deck did not show it, because it measures decisions, not supply current.
-- smp now comes from an and2 of runb and en in the gate, so the latches are equalized with their tails off in power-down. A latch still draws that current while smp is high after each stop (about 3 ns per conversion, 6.4 ns per calibration measurement), which the run_power row does not see, since its window lies inside a conversion. A latch that cuts its input pairs once it has decided is open.
+- smp now comes from an and2 of runb and en in the gate, so the latches are equalized with their tails off in power-down. A latch still draws that current while smp is high after each stop (about 3 ns per conversion, 6.4 ns per calibration measurement), which the run_power row does not see, since its window lies inside a conversion. The redrawn latch cuts its pairs once it has decided (see Logic, latch and counter).
 
 Conversion offset after the merges
 ----------------------------------

@@ -7,6 +7,7 @@ if {[catch {
     set power [decks::simulate power power {}]
     set leak [decks::simulate leak leak {}]
     set run [decks::figure $power run_mw]
+    set conversion [decks::figure $power conversion_mw]
     set analog [decks::figure $power pd_na]
     set logic [decks::figure $leak pd_logic_na]
 } message]} {
@@ -15,6 +16,7 @@ if {[catch {
 }
 
 puts "run_mw = $run"
+puts "conversion_mw = $conversion"
 puts "pd_analog_na = $analog"
 puts "pd_logic_na = $logic"
 puts "pd_na = [expr {$analog + $logic}]"

@@ -5,10 +5,13 @@
 set edge 50e-12
 set hold_after_stop 3e-9
 set rearm 3e-9
+set reference_period 6.4e-9
 
 # Groups of conversions: the first start in s, then intervals in ns. An entry
 # "T last" lets stop fall 1.9 ns after start falls, with the next start
-# exactly 2.0 ns after both are low. The tdc set steps 3 ps across the count
+# exactly 2.0 ns after both are low. An entry "T cycle" starts the next
+# conversion one reference period after this one, as an ADPLL does after lock;
+# with the 3 ns hold and 2 ns of rest, T is at most 1.35 ns. The tdc set steps 3 ps across the count
 # edge at the tt lock point (code 63 to 64, between 6.335 and 6.35 ns), and
 # 6.17 and 6.20 ns stop the ring at position 6 at tt, where the sampled ck0
 # can lag the latched position by more than the encoder's corrections cover.
@@ -21,7 +24,14 @@ set groups(tdc) {
     }}
 }
 set groups(hold) {{1000e-9 {12.0}} {21300e-9 {12.0}}}
-set groups(power) {{1000e-9 {24.0}}}
+# The power set starts its conversions on the reference's rising edges from 1031.2 ns.
+set groups(power) {
+    {1000e-9 {24.0}}
+    {1031.2e-9 {
+        {0.62 cycle} {0.71 cycle} {0.78 cycle} {0.85 cycle} {0.93 cycle}
+        {1.00 cycle} {1.07 cycle} {1.16 cycle} {1.22 cycle} {1.29 cycle}
+    }}
+}
 set groups(calibrate) {{1000e-9 {24.0}}}
 
 proc point {time level} {
@@ -30,7 +40,7 @@ proc point {time level} {
 
 # PWL points of start and stop for groups of conversions.
 proc conversions {groups} {
-    global edge hold_after_stop rearm
+    global edge hold_after_stop rearm reference_period
     set start [list [point 0 0]]
     set stop [list [point 0 0]]
     foreach group $groups {
@@ -43,7 +53,16 @@ proc conversions {groups} {
             set stopFall [expr {$mode eq "last" ? $fall + 1.9e-9 : $fall}]
             lappend start [point $rise 0] [point [expr {$rise + $edge}] {{vdd}}] [point $fall {{vdd}}] [point [expr {$fall + $edge}] 0]
             lappend stop [point $halt 0] [point [expr {$halt + $edge}] {{vdd}}] [point $stopFall {{vdd}}] [point [expr {$stopFall + $edge}] 0]
-            set time [expr {$mode eq "last" ? $stopFall + $edge + 2.0e-9 : $fall + $edge + $rearm}]
+            switch -- $mode {
+                last {set time [expr {$stopFall + $edge + 2.0e-9}]}
+                cycle {
+                    set time [expr {$rise + $reference_period}]
+                    if {$time < $fall + $edge + 2.0e-9} {
+                        error "a $interval ns conversion does not fit in one reference period"
+                    }
+                }
+                default {set time [expr {$fall + $edge + $rearm}]}
+            }
         }
     }
     return [list $start $stop $time]

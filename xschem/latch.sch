@@ -273,7 +273,7 @@ C {sg13g2_pr/cap_cpara.sym} 3200 350 0 0 {name=C6 model=cparasitic C=0.5f spicep
 C {lab_pin.sym} 3200 320 0 0 {name=l113 lab=qb}
 C {lab_pin.sym} 3200 380 0 0 {name=l114 lab=VSS}
 
-T {At ss_cold the core sits near 0.75 V during evaluation, where the NMOS pair has about twice its threshold of gate drive.} -100 600 0 0 0.3 0.3 {}
+T {At ss_cold the loads hold sn and sp near 0.75 V during evaluation, where the NMOS pair carries about 20 times its mid-rail current.} -100 600 0 0 0.3 0.3 {}
 T {Drive q only through a and b. A set device gated by sn itself was faster, but its load on sn followed the state of q} -100 640 0 0 0.3 0.3 {}
-T {and the latch repeated or toggled its last decision on inputs of 5 mV.} -100 670 0 0 0.3 0.3 {}
+T {and on inputs of 5 mV the latch followed its last decision.} -100 670 0 0 0.3 0.3 {}
 T {The pairs are cut through their cascodes, because a shared tail leaves a path from the high node to the low one through both inputs.} -100 710 0 0 0.3 0.3 {}

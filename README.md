@@ -70,7 +70,7 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 - With start and stop low the gate resets stage 0 differentially with the tails on, so the ring rests at position 0, and the counter is cleared.
 - Each stage output has its own PMOS and NMOS tail, shared by the delay inverter and the pair half that drive that output, and a diode load that conducts only while the stage input is switching. The pair then only redistributes a current that the tail fixes, so the stage shows no DC hysteresis, and no node joins the two outputs when the tails are steered away.
 - Start rising releases the ring. Each rising edge of phase 0, after a Schmitt buffer, advances the counter. Stop rising steers the tail currents into dummy branches held near the tail level and freezes the ring, the latches sample 100 ps later, and the logic captures count, ck0 and latch bits into static registers about 1.6 ns after stop.
-- Each phase latch has an NMOS and a PMOS input pair feeding one regenerative core, so it decides from 0.2 VDD to 0.8 VDD of common mode. While smp is low the core is equalized and every tail is off. The gate holds smp low in power-down, because a latch that evaluates with its inputs parked draws about 100 uA.
+- Each phase latch has an NMOS and a PMOS input pair, each input on its own cascode, feeding two nodes that an NMOS cross-coupled pair regenerates, so it decides from 0.2 VDD to 0.8 VDD of common mode. While smp is low both nodes are precharged to VDD and every tail is off. During evaluation PMOS loads hold the nodes high (near 0.75 V at ss_cold), where the NMOS pair is strong. The first node to fall cuts the loads and the cascodes through an inverter and a NOR, so a decided latch draws no current, and the same inverters set and reset a static SR latch. The gate holds smp low in power-down.
 - A latch, transparent until smp, passes the Schmitt output to the counter and to the sampled ck0, so a tap frozen near its trip point cannot move the count after the capture. The encoder takes the position from the latches. The held ck0 lags the latched position by up to four positions, and never leads it, so ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap, and the encoder adds 8 there.
 - The calibration presets vhold from a replica of the V->I and runs nine steps of one 51.2 ns measurement and one pump pulse, of 8, 4, 2, 2, 1 and 1/2 reference cycles, a second 1/2, and two last 1/2 at half current. The repeated steps take out the error that an up/down mismatch leaves, and with one pump current 10 % strong the lock stays within one last step of 100 ps. Lock takes 123 reference cycles (785 ns in the tdc deck).
 - With cal low at en rising, the logic makes one measurement on the held voltage and asserts ready only for a count of 62 to 65, and otherwise runs the full calibration.
