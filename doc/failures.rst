@@ -153,6 +153,7 @@ Latch current in power-down
 
 - The first `.ci/run` with the redrawn latch read 813.6 uA of power-down current at tt (power deck, limit 200 nA), against 78.3 nA just before the latch was merged (`signoff sim signoff/tdc.toml power --corner tt`). smp followed runb, which is high in power-down, so all eight latches sat in evaluation with their inputs parked at VDD, and each input pair's tail drew about 100 uA through the side of the core that had gone high. The latch deck did not show it, because it measures decisions, not supply current.
 - smp now comes from an and2 of runb and en in the gate, so the latches are equalized with their tails off in power-down. A latch still draws that current while smp is high after each stop (about 3 ns per conversion, 6.4 ns per calibration measurement), which the run_power row does not see, since its window lies inside a conversion. The redrawn latch cuts its pairs once it has decided (see Logic, latch and counter).
+- The power deck now also converts once on each rising edge of ref for ten reference cycles from 1031.2 ns (intervals of 0.62 to 1.29 ns, each held 3 ns after stop) and prints conversion_mw, the average power over those cycles. It reads 2.79 mW at tt against 0.983 mW of run_mw (`signoff sim signoff/tdc.toml power --corner tt`), so converting costs far more than running. A scratch copy of that deck with the blocks on separate supply sources puts 1.99 mA in the ring, 0.21 mA in the gate, 0.12 mA in all eight latches and 0.013 mA in the counter. While the ring is stopped every tail flows into its dummy branch, and the ring draws 3.45 mA, against 0.74 mA running and 0.48 mA at rest, for the 3 ns that each conversion stays stopped.
 
 Conversion offset after the merges
 ----------------------------------

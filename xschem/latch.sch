@@ -92,7 +92,7 @@ N 620 -270 770 -270 {lab=tp}
 C {lab_pin.sym} 770 -270 0 0 {name=l115 lab=tp}
 N 770 -270 920 -270 {lab=tp}
 N 920 -270 920 -230 {lab=tp}
-T {P tail} 790 -340 0 0 0.2 0.2 {}
+T {P tail, off once decided} 790 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 300 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 730 300 0 0 {name=l31 lab=clk}
 C {lab_pin.sym} 770 330 0 0 {name=l32 lab=VSS}
@@ -185,6 +185,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 m
 C {lab_pin.sym} 1780 -100 0 0 {name=l67 lab=b}
 C {lab_pin.sym} 1820 -100 0 0 {name=l68 lab=VDD}
 N 1820 -70 1820 0 {lab=open}
+T {NOR stack, timing not critical} 1840 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 0 0 0 {name=l69 lab=open}
 T {NOR, timing not critical} 1840 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -192,6 +193,7 @@ C {lab_pin.sym} 1780 100 0 0 {name=l70 lab=a}
 C {lab_pin.sym} 1820 130 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1820 100 0 0 {name=l72 lab=VSS}
 N 1820 0 1820 70 {lab=open}
+T {NOR} 1840 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 100 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1930 100 0 0 {name=l73 lab=b}
 C {lab_pin.sym} 1970 130 0 0 {name=l74 lab=VSS}
@@ -211,6 +213,7 @@ C {lab_pin.sym} 2170 130 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 2170 100 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 2170 70 0 0 {name=l82 lab=decided}
 N 2170 -70 2170 70 {lab=decided}
+T {inverter} 2190 110 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 0 {name=l83 lab=VDD}
