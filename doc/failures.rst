@@ -182,3 +182,14 @@ Reference gate
 --------------
 
 - With the reference stopped at ready by a three-input NAND whose first input took ref, the tdc, power and model benches at tt stopped with a time step too small at 30.8 ns, during the supply ramp, in `.ci/run`, while ss_cold and ff_hot ran. The same deck converged with ref on the gate's third input (scratch copy of the tdc deck cut to 80 ns, `signoff sim signoff/tdc.toml tdc --corner tt`), and so did the two-input gate it replaced. ref now drives the third input. With ref on the third input, the hold deck at ff_hot stopped the same way at 0.183 us, during the calibration, in the next `.ci/run`. A copy of the deck cut to 300 ns ran through with a largest time step of 1 ns instead of 2 ns, and so did one at reltol 1e-4 (`signoff sim signoff/tdc.toml hold --corner ff_hot`), so the hold deck now steps by at most 1 ns.
+
+Stage on fingered devices with a band
+-------------------------------------
+
+We tried a stage drawn entirely in fingers the kit's model describes, with each tail split into groups of 1, 4 and 3 fingers that band[1:0] parks at their gates (8, 4 and 1 fingers enabled), and a starve mirror whose diodes are one finger of the tails. The attempts ran on scratch copies outside the project (ring free runs with the real bias, and `signoff sim signoff/tdc.toml stage` and `startup` on copies of the project); the stage in the project is still the single-finger one.
+
+- Tails of 4 um by 0.13 um with two-finger steering switches reached only 898 ps of period at the top at ss_cold, limited by the stack. Eight-finger switches brought it to 773 ps, smaller reset devices to 738 ps, and tails of 8 um by 0.26 um to 700 ps. The wire estimates of 5 fF and 10 fF were in place.
+- With the smaller reset devices the ring started in its common-mode state (both outputs of stage 0 near 1.04 V), because the reset could not beat a strong tail. Holding stage 0's tails on the dummy side while rst is high, through a per-stage steering driver, cured it at every current.
+- With a floor leg of two reference fingers, the bands spanned 670 to 1670 ps at ss_cold (band 00), 494 to 1009 ps at tt (band 01) and 457 to 1408 ps at ff_hot (band 11), so the range targets were met, but the floor of band 00 at tt sat at 758 ps, too close to 800 ps for the count thresholds to tell apart.
+- The stage latched at the floor current at ss_cold: 125 to 185 mV with a pair of 0.4 um by 0.2 um, 119 mV at the smallest width, 14 to 92 mV with pair lengths of 0.5 to 1 um or delay inverters two to six times wider, and 0.25 mV only with a pair of 0.15 um by 2 um, which no longer kept the ring differential (no oscillation at the floors, no start-up at ss_cold). Without the pair there was no hysteresis at all. Each output's tail current goes to the output whichever device on the tail node conducts, so the pair can carry the whole tail of the other side at the floor, and loads between the tail node and the output add no conductance there.
+- The next attempt must give the pair a current it cannot exceed at the floor, or a load to a fixed node, before the band and the preset can be closed on fingers.
