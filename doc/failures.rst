@@ -176,6 +176,7 @@ Model
 - The model first took tap 0's Schmitt output as rising count_frac after every whole period, the release included, so a conversion stopped within the first 0.2 period read ck0 low at position 0 and gained 8 codes. The code-density run showed codes 0 and 1 nearly empty and codes 8 and 9 at 1.4 to 1.7 times their share. Tap 0 is high from the reset on, so its first rising edge is the wrap into the second period.
 - Taking the start latency of the phases deck (start buffer, gate and release, 417 ps at tt) as the model's conversion offset put every short conversion ahead of the ring's phase 0, and the model read positions 4 to 7 there. The block runs time the release but neither path of the gate, so the model takes the two paths as equal apart from the external stop path's half LSB, and its offset is what the first periods gain. The tdc deck's line through the conversions remains the measured offset.
 - A ramp of 64 conversions per LSB left the nominal sample's DNL at exactly 0, or at 1/64 where the ramp fell differently, since each code's count is exact within one conversion. 256 conversions per LSB resolve 0.004 LSB, and the nominal ring at tt gives 0.0078 LSB.
+- When the band entered the parameter file, the model's loader reused the name of a real variable for the band index, an integer, and the tap lines then read every fall fraction into it, so each tap's fall fell to 0. The latches held a high window of up to a whole period, the encoder saw patterns of five and six ones, and the code-density run of `.ci/run` on commit a6e4268 gave a DNL of 3.16 LSB and an INL of 2.45 LSB in every sample, with codes 5 to 7 of each period empty and code 4 taking their hits. The tap line now reads into a real variable and stops the run unless it gives all three values. The nominal sample at tt reads a DNL of 0.0039 LSB again (parameters of `signoff sim signoff/tdc.toml linearity --corner tt --samples 0`, model rerun after the fix).
 - The pump deck first enabled the pump 18 ns before its first up slot and read no up current there, because the pump's PMOS mirror takes tens of ns to settle after cpen rises. The calibration enables the pump with the preset, eight cycles before the first pulse, so the deck now runs the pump from its operating point and holds each state for 20 ns, and the half-current setting for 60 ns before its pulses.
 
 Reference gate

@@ -197,10 +197,11 @@ module tdc_model (
           curve_points++;
         end
         "tap": begin
-          got = $fscanf(file, " %d %f %f", k, a, b);
+          got = $fscanf(file, " %d %f %f", k, a, d);
+          if (got != 3) $fatal(1, "tdc_model: a tap line of %s lacks its index, rise or fall", path);
           if (k < 0 || k > 7) $fatal(1, "tdc_model: no tap %0d", k);
           rise_frac[k] = a;
-          fall_frac[k] = b;
+          fall_frac[k] = d;
         end
         "half_ratio": got = $fscanf(file, " %f", half_ratio);
         "cap":        got = $fscanf(file, " %f", cap);
