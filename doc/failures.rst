@@ -194,3 +194,12 @@ We tried a stage drawn entirely in fingers the kit's model describes, with each 
 - With a floor leg of two reference fingers, the bands spanned 670 to 1670 ps at ss_cold (band 00), 494 to 1009 ps at tt (band 01) and 457 to 1408 ps at ff_hot (band 11), so the range targets were met, but the floor of band 00 at tt sat at 758 ps, too close to 800 ps for the count thresholds to tell apart.
 - The stage latched at the floor current at ss_cold: 125 to 185 mV with a pair of 0.4 um by 0.2 um, 119 mV at the smallest width, 14 to 92 mV with pair lengths of 0.5 to 1 um or delay inverters two to six times wider, and 0.25 mV only with a pair of 0.15 um by 2 um, which no longer kept the ring differential (no oscillation at the floors, no start-up at ss_cold). Without the pair there was no hysteresis at all. Each output's tail current goes to the output whichever device on the tail node conducts, so the pair can carry the whole tail of the other side at the floor, and loads between the tail node and the output add no conductance there.
 - The next attempt must give the pair a current it cannot exceed at the floor, or a load to a fixed node, before the band and the preset can be closed on fingers.
+
+A second series of attempts ran on scratch decks outside the project: the DC hysteresis sweep of the stage deck (one stage loaded by the next, step 0.5 mV) at the floor (vhold at VDD) with the real bias, and ring free runs with the real bias, the 5 fF and 10 fF wire estimates and stage 0's tails steered off during reset. The tails were 8 fingers of 8 um by 0.26 um (PMOS) and 4 um by 0.26 um (NMOS).
+
+- A run-gated transmission gate of 0.15 um by 1 um between the two outputs removed the hysteresis (0.5 mV, the sweep step, at ss_cold, tt and ff_hot in the strongest and weakest band; 40 to 52 mV at ss_cold with 2 um of length), but the ring then settled in its common-mode state at the floor at tt, both outputs of stage 0 at 0.17 V. A conductance between the outputs lowers only the differential gain, so the eight-inverter common-mode loop wins.
+- With the shared-tail pair, NMOS tails 1.5 to 8 times the PMOS tails left 149 to 207 mV at ss_cold. At 1.08 V and -20 C both delay devices are below threshold with their gates at mid-rail, so a pair whose gates swing rail to rail holds the stage there.
+- The pair on tails of its own, at 1/128 to 1/8 of the delay tail: 0.5 to 1 mV up to 1/16, 8 mV at 1/11 and 12 mV at 1/8 at ss_cold. Up to 1/16 the ring settled in common mode at the tt floor, while at 1/11 and 1/8 it ran (80 and 96 ps of LSB). A pair current below the tail's cannot lift an output that the delay inverter pulls low with its whole tail, so the common-mode state stays stable.
+- Common-mode stacks were added next: two series devices gated by both outputs, fed from each output's tail node, so that they conduct only while both outputs sit on the same side. With the pair on its own tails at 1/16, no diode loads, no hold switches, 0.35 um stacks, and NMOS tails of 6 fingers against 8 PMOS fingers, the hysteresis was 0.5 to 1 mV at ss_cold. The LSB ran from 86.6 ps at the top to 214 ps at the floor at ss_cold (strongest band), and from 55.8 to 97 ps at tt. A band made by switching the starve mirror's diode fingers (1, 2 and 8) left the top almost unchanged, since the stack limits it there. In the weakest band the ring stopped below about 490 uA at tt and 1.1 mA at ff_hot, with the outputs of stage 1 settling near mid-rail in reset, so ff_hot reached only 75 ps at the floor of the middle band. Asymmetric stacks, on one output only, did not restart the weakest band at ff_hot either.
+- Still untried: a band made of tail finger groups, with the pair's own tails in the same groups, on the stage with common-mode stacks; and a common-mode breaker that cannot settle both outputs at mid-rail.
+
