@@ -104,4 +104,4 @@ It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog,
 
 ## Run times
 
-`.ci/run` of commit 9b2a77b in a fresh clone on this 8-core machine took 2688 s of wall time (44.8 min, above the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 3033 project tests passed and none failed. Of that, the build with the stock flow took about 6 minutes, the drawn core's configuration about 3, the converter's rows 30.6 and its planted faults 7.5, the crossed taps rerunning the ten linearity samples. Eight runs share the cores at once, so the long transistor runs took longer than alone: 14.9 min (tdc at ss_cold), 16.0 (model at ss_cold), 19.0 (power at tt), 20.2 (tdc at tt), 21.1 (model at tt), 24.4 (tdc at ff_hot) and 24.4 (model at ff_hot), 140 min in all; the hold run at ff_hot stopped after 28 s in that run and takes about 20 min when it runs through. A linearity sample takes under 2 minutes. The next `.ci/run`, of commit aa99096, with the same figures and the hold deck now running through, took 2509 s (41.8 min): tdc 16.8, 12.0 and 21.8 min at tt, ss_cold and ff_hot, model 19.9, 14.7 and 23.0, power 15.9 and hold 23.5 at ff_hot. On a 2-core machine the whole run would take about 110 minutes of wall time, close to CI's 120-minute limit; that is an estimate from the sum of the run times, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
+`.ci/run` of commit 9b2a77b in a fresh clone on this 8-core machine took 2688 s of wall time (44.8 min, above the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 3033 project tests passed and none failed. Of that, the build with the stock flow took about 6 minutes, the drawn core's configuration about 3, the converter's rows 30.6 and its planted faults 7.5, the crossed taps rerunning the ten linearity samples. Eight runs share the cores at once, so the long transistor runs took longer than alone: 14.9 min (tdc at ss_cold), 16.0 (model at ss_cold), 19.0 (power at tt), 20.2 (tdc at tt), 21.1 (model at tt), 24.4 (tdc at ff_hot) and 24.4 (model at ff_hot), 140 min in all; the hold run at ff_hot stopped after 28 s in that run and takes about 20 min when it runs through. A linearity sample takes under 2 minutes. The next `.ci/run`, of commit aa99096, with the same figures and the hold deck now running through, took 2509 s (41.8 min): tdc 16.8, 12.0 and 21.8 min at tt, ss_cold and ff_hot, model 19.9, 14.7 and 23.0, power 15.9 and hold 23.5 at ff_hot. The `.ci/run` of commit a6e4268 (2602 s) failed on dnl and inl, 3.16 and 2.45 LSB in every sample, because the model read every tap's fall fraction as 0 (see the design failure notes, Model). With the loader fixed, `.ci/run` of commit 2382ee6 in a fresh clone took 3276 s of wall time (54.6 min, above the 30-minute aim), passed 5617 project tests with none failed and ended SIGNOFF OPEN for both configurations: dnl 0.187 LSB and inl 0.219 LSB over the ten samples at tt, and the planted faults caught. On a 2-core machine the whole run would take about 110 minutes of wall time, close to CI's 120-minute limit; that is an estimate from the sum of the run times, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
