@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases R1 to R6, and the review of the first cut and of the revised plan added F1 to F12. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row marked pending names a test that is not built yet; it stands in the pending list. The later findings F13 to F28, on fingered devices, the coarse band and the compact core, are not in this table yet.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan and the specification added cases R1 to R6, and the review of the first cut and of the revised plan added F1 to F12. L1 comes from the stage deck's sweep over the held voltages. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row marked pending names a test that is not built yet; it stands in the pending list. The later findings F13 to F28, on fingered devices, the coarse band and the compact core, are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - misses the CI aim
      - The slowest corner is timed and recorded against the aim: tdc at ff_hot, 21.0 minutes in the last `.ci/run`, and hold at ff_hot, 20.5 minutes.
      - README run times; pending (cpu_time)
+   * - L1
+     - Held at the search's voltages, the stage latches (10 mV at tt, 154 mV at ss_cold), its tails in triode.
+     - blocks no_latch_span
+     - Open: loads that stop it spoil the tt floor's start.
+     - stage deck (no_latch_span rows)

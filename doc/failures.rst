@@ -203,3 +203,17 @@ A second series of attempts ran on scratch decks outside the project: the DC hys
 - Common-mode stacks were added next: two series devices gated by both outputs, fed from each output's tail node, so that they conduct only while both outputs sit on the same side. With the pair on its own tails at 1/16, no diode loads, no hold switches, 0.35 um stacks, and NMOS tails of 6 fingers against 8 PMOS fingers, the hysteresis was 0.5 to 1 mV at ss_cold. The LSB ran from 86.6 ps at the top to 214 ps at the floor at ss_cold (strongest band), and from 55.8 to 97 ps at tt. A band made by switching the starve mirror's diode fingers (1, 2 and 8) left the top almost unchanged, since the stack limits it there. In the weakest band the ring stopped below about 490 uA at tt and 1.1 mA at ff_hot, with the outputs of stage 1 settling near mid-rail in reset, so ff_hot reached only 75 ps at the floor of the middle band. Asymmetric stacks, on one output only, did not restart the weakest band at ff_hot either.
 - Still untried: a band made of tail finger groups, with the pair's own tails in the same groups, on the stage with common-mode stacks; and a common-mode breaker that cannot settle both outputs at mid-rail.
 
+
+Stage hysteresis at the held voltages
+-------------------------------------
+
+The stage deck now also holds vhold every 50 mV from 0.2 V to the supply (`signoff sim signoff/tdc.toml stage --corner CORNER`, schematic netlists). The attempts below ran in scratch copies of the project with edited stage netlists, through `signoff sim` with the stage deck (then every 25 mV or 100 mV of vhold), the ring, startup and tdc decks, and are not kept.
+
+- The stage latches at the starve currents where the calibration works: 9 to 10 mV at tt with vhold from 0.2 V to 0.7 V (none from 0.8 V up, and 2.5 to 19 mV over ten samples), 154 mV at ss_cold at 0.5 V and over 100 mV from 0.6 V down (132 to 174 mV in all ten samples), none at ff_hot. At the floor current the tails limit the stage, and it does not latch there. Above it the tails sit in triode at the switching point (an operating point at ss_cold with vhold at 0.5 V puts 7 mV across the PMOS tail at 5.3 uA), so they fix no current. The pair, with its gates at the rails, then holds a state against delay inverters whose inputs sit at mid-rail, where at ss_cold a 4 um PMOS carries only 4.7 uA. The gated loads cannot take that current, since their gates sit at mid-rail too.
+- The smallest pair, 0.15 um of both types, still left 100 mV at ss_cold.
+- With the pair's sources moved onto the gated loads' nodes, so the pair conducts only while its own input does, the hysteresis went at every corner, but the ring deck found no point where the ring ran. It settled in the common-mode state, p(k) equal to p(k+4), because the pair no longer drew on the tail while the delay inverter was off.
+- With the pair replaced by devices gated by the other output in series with the diode loads, which conduct only while both outputs sit on one side, the hysteresis went too and the ring again settled in the common-mode state. Stage 0's reset against the tail current left op0 at 0.6 V at 30 % of VDD at tt, and the next stage passed that level on instead of regenerating it, as the present pair does.
+- Always-on diode loads from each output to its own tail nodes in place of the gated ones (P 0.6 um and N 0.3 um, down to 0.3 um and 0.15 um) removed the hysteresis at every held voltage and corner and moved ss_cold's top from 107.9 ps to 94 ps, but they carry the tail current through every settled half-period. The high output sat at 0.91 V at the tt lock point (1.12 V before), the skew rose to 30 to 35 ps, the start offset to 0.34 to 0.68 LSB, and the floor at ff_hot fell from 74.6 ps to 57 to 58 ps. The tdc deck at tt read the 10 ns interval 1.10 codes low and the worst conversion 1.30 codes off (0.25 and 0.66 on the present stage). A smaller floor leg stopped that ring at ff_hot instead of slowing it.
+- Keeping the gated loads and adding always-on diode loads of the smallest width, 0.15 um by 0.2 um, removed the hysteresis at every held voltage at every corner, in all ten samples at tt and within 1.5 mV in all ten at ss_cold, and left the ring deck close to the present stage (tt lock at 770.9 mV with 0.130 %/mV, start offset 0.173 LSB, skew 19 ps; ss_cold top 107.6 ps; ff_hot floor 68.9 ps). But from power-up at the tt floor the startup deck found the ring in the common-mode state, because at that current every device runs in weak inversion, where a diode's conductance at the tail current matches the delay inverter's transconductance whatever its width. The tdc deck also moved the 10 ns interval to -0.81 codes at tt and -1.27 codes at ff_hot (+0.25 and -0.28 on the present stage). With the P loads alone the ring started (32 periods) but ss_cold kept about 100 mV; with the N loads alone ss_cold kept 23 mV.
+- Fed through limiters on vbp and vbn at a sixteenth of the tail, the same loads let the ring start at the tt floor (19 periods) but left 42 to 55 mV at ss_cold with vhold at 0.5 V and 0.6 V. Limiters of an eighth or a quarter, and long-channel limiters of 0.5 um and 1 um, cleared ss_cold and kept the ring from starting at the tt floor.
+- So a load strong enough to hold the pair at ss_cold in the middle of the range spoils the start at the tt floor, and a load that leaves the start alone leaves the latch. The stage is unchanged, and the rows no_latch_span and no_latch_span_mismatch stay in the pending list.

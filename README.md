@@ -68,7 +68,7 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 ## Operation
 
 - With start and stop low the gate resets stage 0 differentially with the tails on, so the ring rests at position 0, and the counter is cleared.
-- Each stage output has its own PMOS and NMOS tail, shared by the delay inverter and the pair half that drive that output, and a diode load that conducts only while the stage input is switching. The pair then only redistributes a current that the tail fixes, so the stage shows no DC hysteresis, and no node joins the two outputs when the tails are steered away.
+- Each stage output has its own PMOS and NMOS tail, shared by the delay inverter and the pair half that drive that output, and a diode load that conducts only while the stage input is switching. No node joins the two outputs when the tails are steered away. At the floor current the tails limit the stage and it shows no DC hysteresis, but at the higher starve currents where the calibration works the tails sit in triode at the switching point and the pair latches the stage: 10 mV at tt and 154 mV at ss_cold in the nominal stage (stage deck, see the pending list).
 - Start rising releases the ring. Each rising edge of phase 0, after a Schmitt buffer, advances the counter. Stop rising steers the tail currents into dummy branches held near the tail level and freezes the ring, the latches sample 100 ps later, and the logic captures count, ck0 and latch bits into static registers about 1.6 ns after stop.
 - Each phase latch has an NMOS and a PMOS input pair, each input on its own cascode, feeding two nodes that an NMOS cross-coupled pair regenerates, so it decides from 0.2 VDD to 0.8 VDD of common mode. While smp is low both nodes are precharged to VDD and every tail is off. During evaluation PMOS loads hold the nodes high (near 0.75 V at ss_cold), where the NMOS pair is strong. The first node to fall cuts the loads and the cascodes through an inverter and a NOR, so a decided latch draws no current, and the same inverters set and reset a static SR latch. The gate holds smp low in power-down.
 - A latch, transparent until smp, passes the Schmitt output to the counter and to the sampled ck0, so a tap frozen near its trip point cannot move the count after the capture. The encoder takes the position from the latches. The held ck0 lags the latched position by up to four positions, and never leads it, so ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap, and the encoder adds 8 there.
