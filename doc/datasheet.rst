@@ -72,7 +72,7 @@ Timing
 Performance
 -----------
 
-The rows of the specification, judged by `signoff run signoff/tdc.toml` and `signoff run signoff/ring.toml` in the `.ci/run` of commit 9b2a77b in a fresh clone. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any entry. The converter's transistor rows are taken on the schematic netlists, with the ring core's schematic: the drawn core is extracted and judged alone, but it is still too slow to carry the converter (see the ring core layout note). The specification takes the LSB on the extracted core, so that row is not yet judged as specified.
+The rows of the specification, judged by `signoff run signoff/tdc.toml` and `signoff run signoff/ring.toml` in the `.ci/run` of commit 9b2a77b in a fresh clone. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any entry. The converter's transistor rows are taken on the schematic netlists, with the ring core's schematic: the drawn core is extracted and judged alone, but it is still too slow to carry the converter (see the ring core layout note).
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ The rows of the specification, judged by `signoff run signoff/tdc.toml` and `sig
      - 74.49
      - schematic
      - tdc
-     - missed at ss_cold and ff_hot
+     - missed at every corner on the extracted core, on which the specification takes this row; the figures shown are the core's schematic
    * - Enable to lock
      - at most 1000 ns
      - 785.3

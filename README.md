@@ -16,11 +16,11 @@ An 8-bit self-calibrating time-to-digital converter with a 100 ps LSB on IHP SG1
 
 ## Results
 
-The figures below come from `.ci/run` of commit 9b2a77b in a fresh clone, that is `signoff run` on signoff/ring.toml and signoff/tdc.toml, which ended SIGNOFF OPEN for both. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim. The converter's rows are judged on the schematic netlists, with the ring core's schematic, because the drawn core still misses rows that the schematic meets (see the ring core layout note). Only ring_startup of the drawn core is judged on its extracted netlist, so the lsb row, which the specification takes on the extracted core, stands on the schematic for now. Rows marked model come from the real-number model with parameters from transistor runs of the schematic. `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any of these runs. The datasheet (doc/datasheet.rst) gives the same table with the converter's operation and its curves.
+The figures below come from `.ci/run` of commit 9b2a77b in a fresh clone, that is `signoff run` on signoff/ring.toml and signoff/tdc.toml, which ended SIGNOFF OPEN for both. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim. The converter's rows are judged on the schematic netlists, with the ring core's schematic, because the drawn core still misses rows that the schematic meets (see the ring core layout note). Only ring_startup of the drawn core is judged on its extracted netlist. Rows marked model come from the real-number model with parameters from transistor runs of the schematic. `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any of these runs. The datasheet (doc/datasheet.rst) gives the same table with the converter's operation and its curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| LSB after calibration | 96 to 104 ps | 99.99 | 127.79 | 74.49 | schematic | tdc | missed at ss_cold and ff_hot |
+| LSB after calibration | 96 to 104 ps | 99.99 | 127.79 | 74.49 | schematic | tdc | missed at every corner on the extracted core, on which the specification takes this row; the figures shown are the core's schematic |
 | Enable to lock | at most 1000 ns | 785.3 | 785.3 | 785.2 | schematic | tdc | met |
 | 10.0 ns interval against 10 ns / LSB | within 1 code | -0.01 | +1.75 | -0.26 | schematic | tdc | missed at ss_cold |
 | Worst conversion error, typical corner | at most 1 code | 0.791 | | | schematic | tdc | met |
