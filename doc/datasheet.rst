@@ -72,7 +72,7 @@ Timing
 Performance
 -----------
 
-The rows of the specification, judged by `signoff run signoff/tdc.toml` and `signoff run signoff/ring.toml` in the `.ci/run` of commit 9b2a77b in a fresh clone. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any entry. The converter's transistor rows are taken on the schematic netlists, with the ring core's schematic: the drawn core is extracted and judged alone, but it is still too slow to carry the converter (see the ring core layout note).
+The rows of the specification, judged by `signoff run signoff/tdc.toml` and `signoff run signoff/ring.toml` in the `.ci/run` of commit c6ff8c7 in a fresh clone. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any entry. The converter's transistor rows are taken on the schematic netlists, with the ring core's schematic: the drawn core is extracted and judged alone, but it is still too slow to carry the converter (see the ring core layout note).
 
 .. list-table::
    :header-rows: 1
@@ -88,33 +88,33 @@ The rows of the specification, judged by `signoff run signoff/tdc.toml` and `sig
      - Status
    * - LSB after calibration
      - 96 to 104 ps
-     - 99.99
-     - 127.79
-     - 74.49
+     - 100.25
+     - 141.56
+     - 74.47
      - schematic
      - tdc
      - missed at every corner on the extracted core, on which the specification takes this row; the figures shown are the core's schematic
    * - Enable to lock
      - at most 1000 ns
-     - 785.3
-     - 785.3
-     - 785.2
+     - 778.9
+     - 778.9
+     - 804.4
      - schematic
      - tdc
      - met
    * - 10.0 ns interval against 10 ns / LSB
      - within 1 code
-     - -0.01
-     - +1.75
-     - -0.26
+     - +0.25
+     - +1.36
+     - -1.28
      - schematic
      - tdc
-     - missed at ss_cold
+     - missed at ss_cold and ff_hot
    * - Worst conversion error
      - at most 1 code
-     - 0.791
-     - 2.28
-     - 1.23
+     - 0.661
+     - 1.82
+     - 1.44
      - schematic
      - tdc
      - met at tt, missed at ss_cold and ff_hot
@@ -128,7 +128,7 @@ The rows of the specification, judged by `signoff run signoff/tdc.toml` and `sig
      - not measured: the warm resume recalibrates at ff_hot
    * - Power with the ring running
      - at most 1.2 mW
-     - 0.980
+     - 0.979
      -
      -
      - schematic
@@ -136,23 +136,23 @@ The rows of the specification, judged by `signoff run signoff/tdc.toml` and `sig
      - met
    * - Power-down current, reference running
      - at most 200 nA
-     - 180.3
+     - 191.8
      -
      -
      - schematic and routed logic
      - power
-     - met (82.5 analog, 97.7 logic)
+     - met (83.8 analog, 108.0 logic)
    * - Model's locked LSB against the transistors'
      - within 2 %
-     - +0.09
-     - -0.18
-     - +0.04
+     - -0.12
+     - -0.04
+     - +0.08
      - model and schematic
      - model
      - met
    * - DNL, worst of 10 mismatch samples
      - at most 0.5 LSB (stretch 0.25)
-     - 0.195
+     - 0.187
      -
      -
      - model
@@ -174,6 +174,14 @@ The rows of the specification, judged by `signoff run signoff/tdc.toml` and `sig
      - schematic
      - stage
      - met
+   * - Stage hysteresis, worst over vhold held every 50 mV from 0.2 V to the supply, and worst of 10 samples at tt and ss_cold
+     - at most 5 mV
+     - 10, 19
+     - 154, 174
+     - 0.5
+     - schematic
+     - stage
+     - missed at tt and ss_cold
    * - Ring periods within 50 ns of start-up
      - at least 10
      - 30
@@ -200,12 +208,12 @@ The rows of the specification, judged by `signoff run signoff/tdc.toml` and `sig
      - met
    * - Phase latch, slowest decision
      - at most 0.5 ns
-     - 0.463
-     - 1.075
-     - 0.300
+     - 0.290
+     - 0.423
+     - 0.233
      - schematic
      - latch
-     - missed at ss_cold
+     - met
    * - Logic bench failures, unknown outputs after reset
      - none
      - 0, 0
@@ -216,7 +224,7 @@ The rows of the specification, judged by `signoff run signoff/tdc.toml` and `sig
      - met
    * - Flow: setup and hold slack, violations
      - at least 0 ns, none
-     - +0.381, +0.123, 0
+     - +0.283, +0.126, 0
      -
      -
      - routed logic
@@ -232,9 +240,9 @@ The rows of the specification, judged by `signoff run signoff/tdc.toml` and `sig
      - met
    * - Lock within 500 ns (stretch)
      - at most 500 ns
-     - 785.3
-     - 785.3
-     - 785.2
+     - 778.9
+     - 778.9
+     - 804.4
      - schematic
      - tdc
      - missed, gates nothing
@@ -243,16 +251,16 @@ The rows of the specification, judged by `signoff run signoff/tdc.toml` and `sig
 Further figures
 ---------------
 
-- The open-loop LSB at the preset is 101.82 ps at tt, 178.75 ps at ss_cold and 67.72 ps at ff_hot (tdc bench). A straight line through the conversions has an offset of +0.39 codes at tt, +1.76 at ss_cold and -0.87 at ff_hot, with gains of 1.000, 0.997 and 1.002.
+- The open-loop LSB at the preset is 110.66 ps at tt, 177.96 ps at ss_cold and 69.78 ps at ff_hot (tdc bench). A straight line through the conversions has an offset of +0.21 codes at tt, +1.30 at ss_cold and -0.68 at ff_hot, with gains of 0.998, 0.999 and 0.998.
 - At ss_cold and ff_hot, 100 ps lies outside the ring's range: the top of the range at ss_cold is 107.9 ps and the floor at ff_hot 74.5 ps (ring deck, `signoff sim signoff/tdc.toml ring --corner ss_cold,ff_hot`). The LSB, interval and error rows there follow from it.
 - Jitter, an estimate from .noise, since ngspice has no periodic noise analysis: 97 fs per edge, 276 fs per period and 1.56 ps over a full-scale conversion of 32 periods at tt (128 fs and 291 fs per period at ss_cold and ff_hot). The jitter deck (`signoff sim signoff/tdc.toml jitter --corner tt,ss_cold,ff_hot`) integrates the stage's output noise at its switching point over the band from about 0.5 GHz to 10 GHz and divides it by the slew of the running ring.
-- Power of the calibration logic, OpenROAD's estimate at the typical corner for the routed netlist: 0.45 mW while it calibrates with ref_clk running, and 0.85 mW converting once per reference cycle after lock. Neither is in the power row, where the logic runs in d_cosim. After ready the input stage stops ref_clk, so between conversions the logic only leaks.
-- The routed logic has 765 cells on 9551 um2 of cell area, with fill cells only. Its leakage in power-down, 97.7 nA, is simulated as kit cells in transistors and is part of the power-down row.
+- Power of the calibration logic, OpenROAD's estimate at the typical corner for the routed netlist: 0.50 mW while it calibrates with ref_clk running, and 1.02 mW converting once per reference cycle after lock. Neither is in the power row, where the logic runs in d_cosim. After ready the input stage stops ref_clk, so between conversions the logic only leaks.
+- Synthesis gives the logic 813 cells on 10145 um2, routed with fill cells only. Its leakage in power-down, 108.0 nA, is simulated as kit cells in transistors and is part of the power-down row.
 
 Curves
 ------
 
-The plots are drawn by `make plots RUN=build/signoff/tdc/spec` (scripts/plots.tcl with gnuplot) from the bench outputs of the same run.
+The plots are drawn by `make plots RUN=build/signoff/tdc/spec` (scripts/plots.tcl with gnuplot) from the bench outputs of the `.ci/run` of commit 9b2a77b. They were not redrawn from the run of the table above, because gnuplot is not on this machine.
 
 .. figure:: transfer.png
 

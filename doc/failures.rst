@@ -214,6 +214,6 @@ The stage deck now also holds vhold every 50 mV from 0.2 V to the supply (`signo
 - With the pair's sources moved onto the gated loads' nodes, so the pair conducts only while its own input does, the hysteresis went at every corner, but the ring deck found no point where the ring ran. It settled in the common-mode state, p(k) equal to p(k+4), because the pair no longer drew on the tail while the delay inverter was off.
 - With the pair replaced by devices gated by the other output in series with the diode loads, which conduct only while both outputs sit on one side, the hysteresis went too and the ring again settled in the common-mode state. Stage 0's reset against the tail current left op0 at 0.6 V at 30 % of VDD at tt, and the next stage passed that level on instead of regenerating it, as the present pair does.
 - Always-on diode loads from each output to its own tail nodes in place of the gated ones (P 0.6 um and N 0.3 um, down to 0.3 um and 0.15 um) removed the hysteresis at every held voltage and corner and moved ss_cold's top from 107.9 ps to 94 ps, but they carry the tail current through every settled half-period. The high output sat at 0.91 V at the tt lock point (1.12 V before), the skew rose to 30 to 35 ps, the start offset to 0.34 to 0.68 LSB, and the floor at ff_hot fell from 74.6 ps to 57 to 58 ps. The tdc deck at tt read the 10 ns interval 1.10 codes low and the worst conversion 1.30 codes off (0.25 and 0.66 on the present stage). A smaller floor leg stopped that ring at ff_hot instead of slowing it.
-- Keeping the gated loads and adding always-on diode loads of the smallest width, 0.15 um by 0.2 um, removed the hysteresis at every held voltage at every corner, in all ten samples at tt and within 1.5 mV in all ten at ss_cold, and left the ring deck close to the present stage (tt lock at 770.9 mV with 0.130 %/mV, start offset 0.173 LSB, skew 19 ps; ss_cold top 107.6 ps; ff_hot floor 68.9 ps). But from power-up at the tt floor the startup deck found the ring in the common-mode state, because at that current every device runs in weak inversion, where a diode's conductance at the tail current matches the delay inverter's transconductance whatever its width. The tdc deck also moved the 10 ns interval to -0.81 codes at tt and -1.27 codes at ff_hot (+0.25 and -0.28 on the present stage). With the P loads alone the ring started (32 periods) but ss_cold kept about 100 mV; with the N loads alone ss_cold kept 23 mV.
+- Keeping the gated loads and adding always-on diode loads of the smallest width, 0.15 um by 0.2 um, removed the hysteresis at every held voltage at every corner, in all ten samples at tt and within 1.5 mV in all ten at ss_cold, and left the ring deck close to the present stage (tt lock at 770.9 mV with 0.130 %/mV, start offset 0.173 LSB, skew 19 ps; ss_cold top 107.6 ps; ff_hot floor 68.9 ps). But from power-up at the tt floor the startup deck found the ring in the common-mode state, because at that current every device runs in weak inversion, where a diode's conductance at the tail current matches the delay inverter's transconductance whatever its width. The tdc deck read the 10 ns interval -0.81 codes off at tt, against +0.25 on the present stage, and -1.27 codes at ff_hot, against -1.28. With the P loads alone the ring started (32 periods) but ss_cold kept about 100 mV; with the N loads alone ss_cold kept 23 mV.
 - Fed through limiters on vbp and vbn at a sixteenth of the tail, the same loads let the ring start at the tt floor (19 periods) but left 42 to 55 mV at ss_cold with vhold at 0.5 V and 0.6 V. Limiters of an eighth or a quarter, and long-channel limiters of 0.5 um and 1 um, cleared ss_cold and kept the ring from starting at the tt floor.
 - So a load strong enough to hold the pair at ss_cold in the middle of the range spoils the start at the tt floor, and a load that leaves the start alone leaves the latch. The stage is unchanged, and the rows no_latch_span and no_latch_span_mismatch stay in the pending list.

@@ -16,37 +16,39 @@ An 8-bit self-calibrating time-to-digital converter with a 100 ps LSB on IHP SG1
 
 ## Results
 
-The figures below come from `.ci/run` of commit 9b2a77b in a fresh clone, that is `signoff run` on signoff/ring.toml and signoff/tdc.toml, which ended SIGNOFF OPEN for both. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim. The converter's rows are judged on the schematic netlists, with the ring core's schematic, because the drawn core still misses rows that the schematic meets (see the ring core layout note). Only ring_startup of the drawn core is judged on its extracted netlist. Rows marked model come from the real-number model with parameters from transistor runs of the schematic. `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any of these runs. The datasheet (doc/datasheet.rst) gives the same table with the converter's operation and its curves.
+The figures below come from `.ci/run` of commit c6ff8c7 in a fresh clone, that is `signoff run` on signoff/ring.toml and signoff/tdc.toml, which ended SIGNOFF OPEN for both. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs). The logic runs in Verilator through d_cosim. The converter's rows are judged on the schematic netlists, with the ring core's schematic, because the drawn core still misses rows that the schematic meets (see the ring core layout note). Only ring_startup of the drawn core is judged on its extracted netlist. Rows marked model come from the real-number model with parameters from transistor runs of the schematic. `signoff sim signoff/tdc.toml BENCH --corner CORNER` repeats any of these runs. The datasheet (doc/datasheet.rst) gives the same table with the converter's operation and its curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| LSB after calibration | 96 to 104 ps | 99.99 | 127.79 | 74.49 | schematic | tdc | missed at every corner on the extracted core, on which the specification takes this row; the figures shown are the core's schematic |
-| Enable to lock | at most 1000 ns | 785.3 | 785.3 | 785.2 | schematic | tdc | met |
-| 10.0 ns interval against 10 ns / LSB | within 1 code | -0.01 | +1.75 | -0.26 | schematic | tdc | missed at ss_cold |
-| Worst conversion error, typical corner | at most 1 code | 0.791 | | | schematic | tdc | met |
-| Worst conversion error, every corner | at most 1 code | 0.791 | 2.28 | 1.23 | schematic | tdc | missed at ss_cold and ff_hot |
+| LSB after calibration | 96 to 104 ps | 100.25 | 141.56 | 74.47 | schematic | tdc | missed at every corner on the extracted core, on which the specification takes this row; the figures shown are the core's schematic |
+| Enable to lock | at most 1000 ns | 778.9 | 778.9 | 804.4 | schematic | tdc | met |
+| 10.0 ns interval against 10 ns / LSB | within 1 code | +0.25 | +1.36 | -1.28 | schematic | tdc | missed at ss_cold and ff_hot |
+| Worst conversion error, typical corner | at most 1 code | 0.661 | | | schematic | tdc | met |
+| Worst conversion error, every corner | at most 1 code | 0.661 | 1.82 | 1.44 | schematic | tdc | missed at ss_cold and ff_hot |
 | LSB drift over a 20 us hold | within 2 % | | | no value | schematic | hold | not measured, see below |
-| Power with the ring running | at most 1.2 mW | 0.980 | | | schematic | power | met |
-| Power-down current, reference running | at most 200 nA | 180.3 | | | schematic and routed logic | power | met: 82.5 analog, 97.7 logic |
-| Model's locked LSB against the transistors' | within 2 % | +0.09 | -0.18 | +0.04 | model and schematic | model | met |
-| DNL, worst of 10 mismatch samples | at most 0.5 LSB | 0.195 | | | model | linearity | met |
+| Power with the ring running | at most 1.2 mW | 0.979 | | | schematic | power | met |
+| Power-down current, reference running | at most 200 nA | 191.8 | | | schematic and routed logic | power | met: 83.8 analog, 108.0 logic |
+| Model's locked LSB against the transistors' | within 2 % | -0.12 | -0.04 | +0.08 | model and schematic | model | met |
+| DNL, worst of 10 mismatch samples | at most 0.5 LSB | 0.187 | | | model | linearity | met |
 | INL, worst of 10 mismatch samples | at most 1 LSB | 0.219 | | | model | linearity | met |
 | Stage hysteresis at the floor current | at most 5 mV | 0.25 | 0.00 | 0.25 | schematic | stage | met |
 | Same, worst of 10 mismatch samples | at most 5 mV | 0.25 | | | schematic | stage | met |
+| Stage hysteresis, worst over vhold held every 50 mV from 0.2 V to the supply | at most 5 mV | 10 | 154 | 0.5 | schematic | stage | missed at tt and ss_cold |
+| Same, worst of 10 mismatch samples at tt and at ss_cold | at most 5 mV | 19 | 174 | | schematic | stage | missed at tt and ss_cold |
 | Ring periods within 50 ns of start-up | at least 10 | 30 | none | 82 | schematic | startup | missed at ss_cold |
 | Same, drawn core | at least 10 | 9 | none | 20 | extracted | startup (ring.toml) | missed at tt and ss_cold |
 | Pump buffer phase margin, worst of both vhold ends | at least 60 deg | 90.8 | 88.3 | 86.5 | schematic | cpbuf | met |
-| Phase latch, slowest decision on 20 mV from 0.2 to 0.8 VDD | at most 0.5 ns | 0.463 | 1.075 | 0.300 | schematic | latch | missed at ss_cold |
+| Phase latch, slowest decision on 20 mV from 0.2 to 0.8 VDD | at most 0.5 ns | 0.290 | 0.423 | 0.233 | schematic | latch | met |
 | Phase latch cases not resolved or not held | none | 0 | 0 | 0 | schematic | latch | met |
-| Logic bench failures | none | 0 of 2902 | | | model and RTL | logic | met |
+| Logic bench failures | none | 0 of 5449 | | | model and RTL | logic | met |
 | Unknown outputs after reset | none | 0 | | | model and RTL | logic | met |
-| Flow: worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | +0.381, +0.123 | | | routed logic | flow | met |
+| Flow: worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | +0.283, +0.126 | | | routed logic | flow | met |
 | Flow: routing, DRC and antenna violations | none | 0 | | | routed logic | flow | met |
 | Drawn core: DRC errors, LVS | zero, match | 0, match | | | layout | ring.toml | met |
-| Lock within 500 ns (stretch) | at most 500 ns | 785.3 | 785.3 | 785.2 | schematic | tdc | missed, gates nothing |
-| DNL within 0.25 LSB (stretch) | at most 0.25 LSB | 0.195 | | | model | linearity | met, gates nothing |
+| Lock within 500 ns (stretch) | at most 500 ns | 778.9 | 778.9 | 804.4 | schematic | tdc | missed, gates nothing |
+| DNL within 0.25 LSB (stretch) | at most 0.25 LSB | 0.187 | | | model | linearity | met, gates nothing |
 
-Further figures of the same run: the open-loop LSB at the preset is 101.82 ps at tt, 178.75 ps at ss_cold and 67.72 ps at ff_hot. A straight line through the conversions has an offset of +0.39 codes at tt, +1.76 at ss_cold and -0.87 at ff_hot, with gains of 1.000, 0.997 and 1.002. vhold moves 21.2 mV in the preset's last two reference cycles at tt. The model locks at 739.2, 337.2 and 1273.0 mV, the transistors at 737.8, 343.8 and 1239.8 mV; at ss_cold and ff_hot both end where the search's reach or the ring's floor stops them, so there the agreement shows that the model follows the preset, the pump and the range, not a lock at 100 ps. In that run the hold deck at ff_hot stopped with a time step too small at 0.183 us, during the calibration. A copy cut to 300 ns ran through with a largest step of 1 ns, which the deck now uses. In the `.ci/run` of the next commit, aa99096, it ran through and gave no drift figure: the ring cannot be slowed to 800 ps at ff_hot, so the warm resume finds the count outside 62 to 65 and recalibrates, which the hold measurement rejects. Its waveform shows vhold falling 17.3 mV over the power-down from 1.24 V, about 8 nA on 9.2 pF, against the 1.5 nA that the hold budget allows. The flow puts 765 cells on 9551 um2 of cell area, and estimates the logic at 0.45 mW while it calibrates with ref_clk running and 0.85 mW converting once per reference cycle after lock (OpenROAD's estimate, typical corner); neither is in run_mw, where the logic runs in d_cosim, and after ready the input stage stops ref_clk. The faults stage_sizes_exchanged (no_latch), crossed_taps (dnl), last_pulse_full (logic_bench) and tap_wrong_phase (lvs of the drawn core) are caught.
+Further figures of the same run: the open-loop LSB at the preset is 110.66 ps at tt, 177.96 ps at ss_cold and 69.78 ps at ff_hot. A straight line through the conversions has an offset of +0.21 codes at tt, +1.30 at ss_cold and -0.68 at ff_hot, with gains of 0.998, 0.999 and 0.998. vhold moves 9.1 mV in the preset's last two reference cycles at tt. The model locks at 739.4, 393.8 and 1296.5 mV, the transistors at 739.7, 401.9 and 1248.9 mV; at ss_cold and ff_hot both end where the search's reach or the ring's floor stops them, so there the agreement shows that the model follows the preset, the pump and the range, not a lock at 100 ps. The hold deck at ff_hot gives no drift figure: the ring cannot be slowed to 800 ps there, so the warm resume finds the count outside 62 to 65 and recalibrates (preset pulses 21.2 us after the power-down), which the hold measurement rejects. In the `.ci/run` of commit aa99096 its waveform showed vhold falling 17.3 mV over the power-down from 1.24 V, about 8 nA on 9.2 pF, against the 1.5 nA that the hold budget allows. Synthesis gives the logic 813 cells on 10145 um2, and the flow estimates it at 0.50 mW while it calibrates with ref_clk running and 1.02 mW converting once per reference cycle after lock (OpenROAD's estimate, typical corner); neither is in run_mw, where the logic runs in d_cosim, and after ready the input stage stops ref_clk. The faults stage_sizes_exchanged (no_latch), crossed_taps (dnl), last_pulse_full (logic_bench) and tap_wrong_phase (lvs of the drawn core) are caught.
 
 The ring deck (`signoff sim signoff/tdc.toml ring --corner CORNER`) prints the stage's design figures: the LSB across the vhold range, the slope S at the lock point, the start offset, the output skew, the eight tap intervals and the freeze check. It is run while designing and is not run by `signoff run`, since no locked row reads it. Its figures here come from `signoff sim signoff/tdc.toml ring --corner tt,ss_cold,ff_hot` before the logic's ninth step and the gated reference, neither of which acts in that deck. At tt it locks at vhold 739.5 mV with S = 0.145 %/mV, a start offset of 0.11 LSB over the first ten periods, 3.1 ps of skew between the two outputs of a stage, tap intervals within 0.7 % of each other, and 2 freeze misses in 8 stops, both toggles of the raw ck0 after smp, which the counter's held clock keeps from the count. At ss_cold the LSB is 107.9 ps even at vhold 0 and the ring stalls from 75 % of VDD up; at ff_hot it is 74.5 ps at the floor, so 100 ps lies outside the range at both (1 and 2 freeze misses in 8). The jitter deck (`signoff sim signoff/tdc.toml jitter --corner tt,ss_cold,ff_hot`, run on the stage and bias netlists of the same commit) gives an estimate from .noise, since ngspice has no periodic noise analysis: 276 fs of period jitter at tt (128 fs at ss_cold, 291 fs at ff_hot), and 1.56 ps accumulated over a full-scale conversion of 32 periods at tt. Runs outside CI (pump mismatch, ring mismatch) and the block crossings have notes of their own under doc/. Every open row and part stands in signoff/pending with its reason.
 
@@ -74,7 +76,7 @@ Conversions take 0 to 25.5 ns. Start and stop must both be low together for at l
 - A latch, transparent until smp, passes the Schmitt output to the counter and to the sampled ck0, so a tap frozen near its trip point cannot move the count after the capture. The encoder takes the position from the latches. The held ck0 lags the latched position by up to four positions, and never leads it, so ck0 low with the ring in positions 0 to 3 means the count has not yet taken this period's wrap, and the encoder adds 8 there.
 - The calibration presets vhold from a replica of the V->I and runs nine steps of one 51.2 ns measurement and one pump pulse, of 8, 4, 2, 2, 1 and 1/2 reference cycles, a second 1/2, and two last 1/2 at half current. The repeated steps take out the error that an up/down mismatch leaves, and with one pump current 10 % strong the lock stays within one last step of 100 ps. Lock takes 123 reference cycles (785 ns in the tdc deck).
 - With cal low at en rising, the logic makes one measurement on the held voltage and asserts ready only for a count of 62 to 65, and otherwise runs the full calibration.
-- Once ready is high, the enable-gated input stage also stops the reference into the logic, which then changes state only on a capture or on en. Clocked, the routed logic would draw about 0.45 mW (the flow's estimate).
+- Once ready is high, the enable-gated input stage also stops the reference into the logic, which then changes state only on a capture or on en. Clocked, the routed logic would draw about 0.50 mW (the flow's estimate in `.ci/run` of commit c6ff8c7).
 
 ## Layout of the repository
 
@@ -104,4 +106,4 @@ It also needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog,
 
 ## Run times
 
-`.ci/run` of commit 9b2a77b in a fresh clone on this 8-core machine took 2688 s of wall time (44.8 min, above the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 3033 project tests passed and none failed. Of that, the build with the stock flow took about 6 minutes, the drawn core's configuration about 3, the converter's rows 30.6 and its planted faults 7.5, the crossed taps rerunning the ten linearity samples. Eight runs share the cores at once, so the long transistor runs took longer than alone: 14.9 min (tdc at ss_cold), 16.0 (model at ss_cold), 19.0 (power at tt), 20.2 (tdc at tt), 21.1 (model at tt), 24.4 (tdc at ff_hot) and 24.4 (model at ff_hot), 140 min in all; the hold run at ff_hot stopped after 28 s in that run and takes about 20 min when it runs through. A linearity sample takes under 2 minutes. The next `.ci/run`, of commit aa99096, with the same figures and the hold deck now running through, took 2509 s (41.8 min): tdc 16.8, 12.0 and 21.8 min at tt, ss_cold and ff_hot, model 19.9, 14.7 and 23.0, power 15.9 and hold 23.5 at ff_hot. The `.ci/run` of commit a6e4268 (2602 s) failed on dnl and inl, 3.16 and 2.45 LSB in every sample, because the model read every tap's fall fraction as 0 (see the design failure notes, Model). With the loader fixed, `.ci/run` of commit 2382ee6 in a fresh clone took 3276 s of wall time (54.6 min, above the 30-minute aim), passed 5617 project tests with none failed and ended SIGNOFF OPEN for both configurations: dnl 0.187 LSB and inl 0.219 LSB over the ten samples at tt, and the planted faults caught. On a 2-core machine the whole run would take about 110 minutes of wall time, close to CI's 120-minute limit; that is an estimate from the sum of the run times, not a run. Run times are taken from the start and last write of each run's files in the CI clone.
+`.ci/run` of commit 9b2a77b in a fresh clone on this 8-core machine took 2688 s of wall time (44.8 min, above the 30-minute aim) and ended SIGNOFF OPEN for both configurations, with 3033 project tests passed and none failed. Of that, the build with the stock flow took about 6 minutes, the drawn core's configuration about 3, the converter's rows 30.6 and its planted faults 7.5, the crossed taps rerunning the ten linearity samples. Eight runs share the cores at once, so the long transistor runs took longer than alone: 14.9 min (tdc at ss_cold), 16.0 (model at ss_cold), 19.0 (power at tt), 20.2 (tdc at tt), 21.1 (model at tt), 24.4 (tdc at ff_hot) and 24.4 (model at ff_hot), 140 min in all; the hold run at ff_hot stopped after 28 s in that run and takes about 20 min when it runs through. A linearity sample takes under 2 minutes. The next `.ci/run`, of commit aa99096, with the same figures and the hold deck now running through, took 2509 s (41.8 min): tdc 16.8, 12.0 and 21.8 min at tt, ss_cold and ff_hot, model 19.9, 14.7 and 23.0, power 15.9 and hold 23.5 at ff_hot. The `.ci/run` of commit a6e4268 (2602 s) failed on dnl and inl, 3.16 and 2.45 LSB in every sample, because the model read every tap's fall fraction as 0 (see the design failure notes, Model). With the loader fixed, `.ci/run` of commit 2382ee6 in a fresh clone took 3276 s of wall time (54.6 min, above the 30-minute aim), passed 5617 project tests with none failed and ended SIGNOFF OPEN for both configurations: dnl 0.187 LSB and inl 0.219 LSB over the ten samples at tt, and the planted faults caught. On a 2-core machine the whole run would take about 110 minutes of wall time, close to CI's 120-minute limit; that is an estimate from the sum of the run times, not a run. `.ci/run` of commit c6ff8c7, the first with the stage deck's sweep over the held voltages, took 4194 s of wall time (69.9 min, above the 30-minute aim), passed 5617 project tests with none failed and ended SIGNOFF OPEN for both configurations. The converter's rows took 50.1 min and its planted faults 9.7 min. The long runs took 28.2, 21.0 and 35.8 min (tdc at tt, ss_cold and ff_hot), 31.0, 22.0 and 36.4 (model), 27.8 (power at tt) and 36.4 (hold at ff_hot). The sweep adds 23 stage runs of about a minute each and the stage fault's three reruns, about 25 minutes of CPU, so a 2-core machine would now come close to or beyond CI's 120-minute limit; no run on 2 cores was made. Run times are taken from the start and last write of each run's files in the CI clone.
