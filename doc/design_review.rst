@@ -165,5 +165,5 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - L1
      - Held at the search's voltages, the stage latches (10 mV at tt, 154 mV at ss_cold), its tails in triode.
      - blocks no_latch_span
-     - Open: loads that stop it spoil the tt floor's start.
+     - Open: loads or pair limiters that stop it spoil the tt floor's release.
      - stage deck (no_latch_span rows)
