@@ -217,7 +217,7 @@ The stage deck now also holds vhold every 50 mV from 0.2 V to the supply (`signo
 - Keeping the gated loads and adding always-on diode loads of the smallest width, 0.15 um by 0.2 um, removed the hysteresis at every held voltage at every corner, in all ten samples at tt and within 1.5 mV in all ten at ss_cold, and left the ring deck close to the present stage (tt lock at 770.9 mV with 0.130 %/mV, start offset 0.173 LSB, skew 19 ps; ss_cold top 107.6 ps; ff_hot floor 68.9 ps). But from power-up at the tt floor the startup deck found the ring in the common-mode state, because at that current every device runs in weak inversion, where a diode's conductance at the tail current matches the delay inverter's transconductance whatever its width. The tdc deck read the 10 ns interval -0.81 codes off at tt, against +0.25 on the present stage, and -1.27 codes at ff_hot, against -1.28. With the P loads alone the ring started (32 periods) but ss_cold kept about 100 mV; with the N loads alone ss_cold kept 23 mV.
 - Fed through limiters on vbp and vbn at a sixteenth of the tail, the same loads let the ring start at the tt floor (19 periods) but left 42 to 55 mV at ss_cold with vhold at 0.5 V and 0.6 V. Limiters of an eighth or a quarter, and long-channel limiters of 0.5 um and 1 um, cleared ss_cold and kept the ring from starting at the tt floor.
 - A second series limited the pair instead of loading the outputs: a device in series with each pair half, between it and its own tail node (stage deck at ss_cold with ten samples, startup deck at tt, scratch copies as above). Limiters on vbp and vbn of 2 um and 1.2 um, and of 1 um and 0.6 um, left 96 mV and 60 mV at ss_cold; of 0.3 um and 0.2 um, 1 mV nominal but 0.5 to 7.5 mV over the samples, and the ring did not start at the tt floor; of 0.15 um by 0.5 um, no hysteresis at any corner, and no start at tt or ff_hot.
-- Limiters with their gates at the rails, so that they cap the pair at a fixed current: with P 0.15 um by 0.13 um and N by 0.26 um the ring started (30 periods) but ss_cold kept 50 mV; at 0.18 um and 0.36 um, 26 periods and 32 mV; at 0.25 um and 0.5 um, 25 periods and 17 mV (2 to 23 mV over the samples); at 0.35 um and 0.7 um, 3 mV nominal and up to 9 mV over the samples, and no start; at 0.5 um and 1 um, no hysteresis at ss_cold in any sample, and no start; longer ones did not start either, and one sample of the longest (1 um and 2 um) did not simulate. Limiting one half only: the N half at 0.15 um by 0.5, 1 or 2 um left 107, 83 and 57 mV at ss_cold (it started only at 0.5 um, 32 periods); the P half at 0.15 um by 1 um left 14 mV (1 to 30.5 mV over the samples) and started with 14 periods.
-- Two limiters in parallel per pair half, gated by the stage's two inputs, so that the pair draws on the tail while either input sits at a rail and only weakly with both at mid-rail: no hysteresis at any held voltage at ss_cold in all ten samples with limiters from 0.2 um to 1 um, nor at tt and ff_hot with those of 1 um, but no start at tt with any of them nor at ff_hot with those of 1 um, and the ring deck at tt found the ring running at fewer than two sweep points.
-- The start fails at the release from reset, not in the running ring. A deck with every stage output saved (startup deck at tt) shows why: stage 0 is reset against its own tail currents, so during reset its rising output's P tail node sags to 0.57 V and its falling output's N tail node rises to 0.41 V. At release the falling output drops in about 0.5 ns while the rising one follows its tail node up over about 2 ns, so the two single-ended chains run apart and only the pair, at its full current, pulls the slow one along. On the present stage the second stage's rising output still turned back from 0.37 V to 0.09 V before it recovered. With any limited pair the fast chain went round first and the ring settled in the common-mode state. At ss_cold the same node sits at 0.44 V in reset, the delay PMOS barely conducts, and in the deck's 60 ns after release stage 0's rising output never leaves 0 V while the other stages' high outputs sit at 0.64 V, which adds a cause to the ring_startup miss there.
+- Limiters with their gates at the rails, so that they cap the pair at a fixed current: with P 0.15 um by 0.13 um and N by 0.26 um the ring started (30 periods) but ss_cold kept 50 mV; at 0.18 um and 0.36 um, 26 periods and 32 mV; at 0.25 um and 0.5 um, 25 periods and 17 mV (2 to 23 mV over the samples); at 0.35 um and 0.7 um, 3 mV nominal and up to 9 mV over the samples, and no start; at 0.5 um and 1 um, no hysteresis at ss_cold in any sample, and no start; longer ones (up to 4 um and 8 um) did not start either, and at 1 um and 2 um one sample did not simulate. Limiting one half only, the other behind a 4 um device with its gate at the rail: the N half at 0.15 um by 0.5, 1 or 2 um left 107, 83 and 57 mV at ss_cold (it started only at 0.5 um, 32 periods); the P half at 0.15 um by 1 um left 14 mV (1 to 30.5 mV over the samples) and started with 14 periods.
+- Two limiters in parallel per pair half, gated by the stage's two inputs, so that the pair draws on the tail while either input sits at a rail and only weakly with both at mid-rail: no hysteresis at any held voltage at ss_cold in all ten samples with P limiters from 0.2 um to 1 um, nor at tt and ff_hot with those of 1 um, but no start at tt with any of them nor at ff_hot with those of 1 um, and the ring deck at tt found the ring running at fewer than two sweep points.
+- The start fails at the release from reset, not in the running ring. A deck with every stage output saved (startup deck at tt) shows why: stage 0 is reset against its own tail currents, so during reset its rising output's P tail node sags to 0.57 V and its falling output's N tail node rises to 0.41 V. At release the falling output drops in about 0.5 ns while the rising one follows its tail node up over about 2 ns, so the two single-ended chains run apart and only the pair, at its full current, pulls the slow one along. On the present stage the second stage's rising output still turned back from 0.37 V to 0.09 V before it recovered. In the two limited stages whose outputs were saved (rail-gated limiters of 1 um and 2 um, input-gated ones of 1 um) the fast chain went round first and the ring settled in the common-mode state. At ss_cold the same node sits at 0.44 V in reset, the delay PMOS barely conducts, and in the deck's 60 ns after release stage 0's rising output never leaves 0 V while the other stages' high outputs sit at 0.64 V, which adds a cause to the ring_startup miss there.
 - So the pair must carry the full tail current at release, from the floor up, and must carry less than a delay inverter with its input at mid-rail when the search holds the tails in triode; at ss_cold those two overlap. Steering stage 0's tails into their dummy branches for the length of the reset, as a check of the first need (a behavioural source in a scratch core), left its P tail node at 0.29 V rather than at its running level, and neither the fixed limiters of 0.5 um and 1 um nor the input-gated ones started at tt, nor the present stage at ss_cold; a release from the running tail levels, as the ring's plan asks of the tail nodes in reset, was not tried. The stage is unchanged, and the rows no_latch_span and no_latch_span_mismatch stay in the pending list.
